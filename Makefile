@@ -1,0 +1,57 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+LEAVES := csa fbres pz shaper disc bias inj
+CELLS := core shaper disc bias inj
+CONFIGS := $(wildcard signoff/*.toml)
+CORNERS := tt ss_hot ss_cold ff_cold
+
+NETLISTS := $(CELLS:%=build/spice/%.spice)
+
+.PHONY: all netlists channel check test signoff pending dctable trimsweep crossings clean
+
+all: channel
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; cat build/xschem/$*.log; exit 1; }
+
+build/spice/core.spice: spice/core.spice build/xschem/csa.spice build/xschem/fbres.spice build/xschem/pz.spice
+	@mkdir -p build/spice
+	cat $^ > $@
+
+build/spice/%.spice: build/xschem/%.spice
+	@mkdir -p build/spice
+	cp $< $@
+
+# MAIN JOB
+channel: netlists
+	signoff sim signoff/tilpz.toml channel --corner tt
+
+# CHECKS
+check: netlists test signoff pending
+
+test:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+signoff: netlists
+	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+# RECORDED RUNS
+dctable: netlists
+	$(PYTHON) tools/dctable.py $(CORNERS) > doc/dc_table.rst
+
+trimsweep: netlists
+	$(PYTHON) tools/trimsweep.py > doc/trim_sweep.rst
+
+clean:
+	rm -rf build

@@ -1,0 +1,31 @@
+* CHANNEL
+xdut vdd 0 in tp_hi tp_lo sel ith c3 c2 c1 c0 hit out tilpz
+
+* DETECTOR
+* The strip collects electrons, so its current leaves the input node.
+cdet in 0 {cdet}
+ileak in 0 {ileak}
+vsense in det 0
+
+* INJECTION
+* A falling step of tp_hi with inj_sel low puts -Cinj dV onto in, as electrons would.
+vtphi tphi_src 0 pwl(0 0.9 {tcal} 0.9 {tcal + 2n} {0.9 - qcal / 100f})
+rtphi tphi_src tp_hi 50
+vtplo tplo_src 0 0.8
+rtplo tplo_src tp_lo 50
+vsel sel_src 0 0
+rsel sel_src sel 1k
+
+* PEAKING CODE
+vc0 c0_src 0 {b0 * vdd}
+vc1 c1_src 0 {b1 * vdd}
+vc2 c2_src 0 {b2 * vdd}
+vc3 c3_src 0 {b3 * vdd}
+rc0 c0_src c0 1k
+rc1 c1_src c1 1k
+rc2 c2_src c2 1k
+rc3 c3_src c3 1k
+
+* THRESHOLD AND LOADS
+iith vdd ith {ith}
+chit hit 0 5f

@@ -1,0 +1,21 @@
+tilpz peaking time of a 4 fC hit after calibration
+.include ../spice/tilpz.spice
+.param cdet=10p ileak=1n ith=1u qcal=0 tcal=1u
+.param b0=0 b1=0 b2=1 b3=1
+vdd vdd 0 {vdd}
+.include lib/fixture.sp
+
+* HIT
+idet det 0 pulse(0 0.4u 2u 1n 1n 9n 1)
+
+.control
+set num_threads=1
+save v(out) i(vsense)
+.include lib/calibrate.ctl
+
+tran 0.2n 3u 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata peaking.txt v(out) i(vsense)
+.endc
+.end

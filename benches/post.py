@@ -1,0 +1,205 @@
+"""Figures of one bench run, read from the tables its deck wrote in $SIGNOFF_DIR.
+
+Usage: python3 benches/post.py BENCH [RUN_DIR]
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import measure  # noqa: E402
+from measure import MeasureError, column  # noqa: E402
+
+ELECTRONS_PER_FC = 6241.509
+STARTUP_TYPICAL_A = 10.4e-6  # core current of the bias at tt, 1.8 V, 27 C
+
+
+def emit(name, value):
+    print("%s = %.6g" % (name, value))
+
+
+def detector_hits(table):
+    hits = measure.pulses(column(table, "time"), column(table, "i(vsense)"))
+    return [(centre, charge / 1e-15) for _, centre, charge in hits]
+
+
+# BENCHES
+
+def undershoot(run):
+    table = measure.read_table(os.path.join(run, "undershoot.txt"))
+    time, out = column(table, "time"), column(table, "v(out)")
+    hits = detector_hits(table)
+    if len(hits) != 1:
+        raise MeasureError("expected one detector hit, found %d" % len(hits))
+    t_hit, charge = hits[0]
+    _, _, height = measure.pulse_height(time, out, t_hit)
+    emit("undershoot_pct", measure.undershoot_pct(time, out, t_hit))
+    emit("tail_pct", measure.tail_pct(time, out, t_hit))
+    emit("peak_mv", height * 1e3)
+    emit("charge_fc", charge)
+
+
+def peaking(run):
+    table = measure.read_table(os.path.join(run, "peaking.txt"))
+    time, out = column(table, "time"), column(table, "v(out)")
+    hits = detector_hits(table)
+    if len(hits) != 1:
+        raise MeasureError("expected one detector hit, found %d" % len(hits))
+    t_hit, charge = hits[0]
+    _, t_peak, height = measure.pulse_height(time, out, t_hit)
+    emit("tp_ns", (t_peak - t_hit) * 1e9)
+    emit("gain_mv_fc", height * 1e3 / charge)
+
+
+def collection(run):
+    heights = []
+    for name in ("with_detector.txt", "without_detector.txt"):
+        table = measure.read_table(os.path.join(run, name))
+        time = column(table, "time")
+        t_step = measure.step_time(time, column(table, "v(tp_hi)"))
+        _, _, height = measure.pulse_height(time, column(table, "v(out)"), t_step)
+        if height <= 0:
+            raise MeasureError("%s: no pulse after the injection" % name)
+        heights.append(height)
+    emit("peak_with_mv", heights[0] * 1e3)
+    emit("peak_without_mv", heights[1] * 1e3)
+    emit("ratio_pct", heights[0] / heights[1] * 100.0)
+
+
+def noise(run):
+    table = measure.read_table(os.path.join(run, "gain.txt"))
+    time, out = column(table, "time"), column(table, "v(out)")
+    hits = detector_hits(table)
+    if len(hits) != 1:
+        raise MeasureError("expected one detector hit, found %d" % len(hits))
+    t_hit, charge = hits[0]
+    _, _, height = measure.pulse_height(time, out, t_hit)
+    volts_per_electron = height / (charge * ELECTRONS_PER_FC)
+    values = measure.read_values(os.path.join(run, "noise.txt"))
+    if "onoise_total" not in values:
+        raise MeasureError("noise.txt holds no onoise_total")
+    emit("gain_mv_fc", height * 1e3 / charge)
+    emit("enc_e", values["onoise_total"] / volts_per_electron)
+    for rank, (device, volts) in enumerate(measure.contributors(values)[:8], start=1):
+        print("contributor %d: %s %.0f e" % (rank, device, volts / volts_per_electron))
+
+
+def power(run):
+    table = measure.read_table(os.path.join(run, "power.txt"))
+    time = column(table, "time")
+    supply = [-current * volts for current, volts in zip(column(table, "i(vdd)"), column(table, "v(vdd)"))]
+    emit("power_mw", measure.mean(time, supply, time[-1] - 5e-6, time[-1]) * 1e3)
+
+
+def channel(run):
+    table = measure.read_table(os.path.join(run, "channel.txt"))
+    time, out, hit = column(table, "time"), column(table, "v(out)"), column(table, "v(hit)")
+    hits = detector_hits(table)
+    if len(hits) != 3:
+        raise MeasureError("expected three detector hits, found %d" % len(hits))
+    gains = {}
+    for t_hit, charge in hits:
+        _, _, height = measure.pulse_height(time, out, t_hit)
+        gains[charge] = height * 1e3 / charge
+        emit("gain_%.0ffc_mv_fc" % charge, gains[charge])
+    supply = max(hit)
+    edges = measure.edges(time, hit, 0.5 * supply, rising=True)
+    windows = [(t_hit, t_hit + 1e-6) for t_hit, _ in hits]
+    missed, false = measure.hit_errors(edges, windows)
+    emit("gain_mv_fc", gains[min(gains, key=lambda charge: abs(charge - 4))])
+    emit("missed", missed)
+    emit("false_hits", false)
+    emit("errors", missed + false)
+
+
+def threshold(run):
+    values = measure.read_values(os.path.join(run, "threshold_values.txt"))
+    table = measure.read_table(os.path.join(run, "gain.txt"))
+    time, out = column(table, "time"), column(table, "v(out)")
+    hits = detector_hits(table)
+    if len(hits) != 1:
+        raise MeasureError("expected one detector hit, found %d" % len(hits))
+    t_hit, charge = hits[0]
+    _, _, height = measure.pulse_height(time, out, t_hit)
+    gain = height / charge
+    sweep = measure.read_table(os.path.join(run, "sweep.txt"))
+    margin, hit = column(sweep, "margin"), column(sweep, "v(hit)")
+    start = measure.first_crossing(margin, hit, 0.5 * values["vdd"])
+    common = values["margin_common"]
+    emit("gain_mv_fc", gain * 1e3)
+    emit("margin_common_mv", common * 1e3)
+    emit("margin_start_mv", start * 1e3)
+    emit("threshold_fc", (common - start) / gain)
+
+
+def loop_margin(run, loops):
+    margins = {}
+    for name in loops:
+        into_input = measure.read_table(os.path.join(run, "%s_input.txt" % name))
+        into_output = measure.read_table(os.path.join(run, "%s_output.txt" % name))
+        frequency = column(into_input, "frequency")
+        ratio = [
+            measure.return_ratio((z11, z21), (z12, z22), reciprocal=loops[name])
+            for z11, z21, z12, z22 in zip(
+                column(into_input, "a"), column(into_input, "b"),
+                column(into_output, "a"), column(into_output, "b"))
+        ]
+        margins[name] = measure.phase_margin(frequency, ratio)
+        emit("pm_%s_deg" % name, margins[name])
+    emit("pm_deg", min(margins.values()))
+
+
+def csa_loop(run):
+    loop_margin(run, {"csa": True, "replica": False})
+
+
+def shaper_loop(run):
+    loop_margin(run, {"a1": True, "a2": True})
+
+
+def startup(run):
+    values = measure.read_values(os.path.join(run, "startup_values.txt"))
+    table = measure.read_table(os.path.join(run, "startup.txt"))
+    time = column(table, "time")
+    current = [volts / values["rbias"] for volts in column(table, "vres")]
+    delay, final = measure.settle_time(time, current, values["ramp_end"], 100e-6)
+    emit("bias_ua", final * 1e6)
+    if final < STARTUP_TYPICAL_A / 3:
+        print("no figure: the bias settled at %.3g uA, below a third of %.3g uA" % (final * 1e6, STARTUP_TYPICAL_A * 1e6))
+        return
+    emit("time_us", delay * 1e6)
+
+
+BENCHES = {
+    "undershoot": undershoot,
+    "peaking": peaking,
+    "collection": collection,
+    "noise": noise,
+    "power": power,
+    "channel": channel,
+    "threshold": threshold,
+    "csa_loop": csa_loop,
+    "shaper_loop": shaper_loop,
+    "startup": startup,
+}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print("usage: post.py {%s} [RUN_DIR]" % "|".join(sorted(BENCHES)), file=sys.stderr)
+        return 2
+    run = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not run:
+        print("post.py: no run folder (SIGNOFF_DIR is not set)", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](run)
+    except MeasureError as error:
+        print("post.py %s: %s" % (argv[1], error), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,133 @@
+import contextlib
+import io
+import math
+import os
+import shutil
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+
+import post  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def write_table(path, names, rows):
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(names) + "\n")
+        for row in rows:
+            handle.write(" " + " ".join("%.9e" % value for value in row) + "\n")
+
+
+def figures(function, run):
+    buffer = io.StringIO()
+    with contextlib.redirect_stdout(buffer):
+        function(run)
+    values = {}
+    for line in buffer.getvalue().splitlines():
+        if " = " in line:
+            name, _, value = line.partition(" = ")
+            values[name] = float(value)
+    return values
+
+
+class Run(unittest.TestCase):
+    def setUp(self):
+        self.run = tempfile.mkdtemp(prefix="tilpz_post_")
+        self.addCleanup(shutil.rmtree, self.run)
+
+
+class LoopMargin(Run):
+    def write_loop(self, name, margin_deg, unity_hz):
+        # An ideal transconductor across a feedback conductance, with a load that gives
+        # the return ratio a pole at unity_hz / 100 and a second one placed for margin_deg.
+        frequencies = [10 ** (3 + i / 20) for i in range(141)]
+        inputs, outputs = [], []
+        for f in frequencies:
+            ratio = 100 / (1 + 1j * f / (unity_hz / 100)) * complexexp(90 - margin_deg, f, unity_hz)
+            y_f = 1e-3
+            y_a = y_b = 1e-3
+            gm = ratio * ((y_a + y_f) * (y_b + y_f) - y_f ** 2) / y_f
+            y11, y12, y21, y22 = y_a + y_f, -y_f, -y_f + gm, y_b + y_f
+            det = y11 * y22 - y12 * y21
+            z11, z21, z12, z22 = y22 / det, -y21 / det, -y12 / det, y11 / det
+            inputs.append((f, z11.real, z11.imag, z21.real, z21.imag))
+            outputs.append((f, z12.real, z12.imag, z22.real, z22.imag))
+        write_table(os.path.join(self.run, "%s_input.txt" % name), ["frequency", "a", "a", "b", "b"], inputs)
+        write_table(os.path.join(self.run, "%s_output.txt" % name), ["frequency", "a", "a", "b", "b"], outputs)
+
+    def test_lowest_of_two_in_both_orders(self):
+        self.write_loop("a1", 70, 30e6)
+        self.write_loop("a2", 50, 10e6)
+        values = figures(post.shaper_loop, self.run)
+        self.assertAlmostEqual(values["pm_a1_deg"], 70, delta=1.0)
+        self.assertAlmostEqual(values["pm_a2_deg"], 50, delta=1.0)
+        self.assertAlmostEqual(values["pm_deg"], 50, delta=1.0)
+        self.write_loop("a1", 50, 30e6)
+        self.write_loop("a2", 70, 10e6)
+        self.assertAlmostEqual(figures(post.shaper_loop, self.run)["pm_deg"], 50, delta=1.0)
+
+    def test_missing_table_fails(self):
+        self.write_loop("a1", 70, 30e6)
+        with self.assertRaises(MeasureError):
+            figures(post.shaper_loop, self.run)
+
+
+def complexexp(extra_deg, f, unity_hz):
+    """A phase lag that reaches extra_deg at unity_hz, from a second pole."""
+    pole = unity_hz / math.tan(math.radians(extra_deg)) if extra_deg > 0 else 1e30
+    return 1 / (1 + 1j * f / pole) * abs(1 + 1j * unity_hz / pole)
+
+
+class Channel(Run):
+    def write_channel(self, edges):
+        rows = []
+        step = 1e-9
+        hits = [(2e-6, 0.4e-6), (5e-6, 0.2e-6), (8e-6, 2e-6)]
+        for i in range(int(11e-6 / step) + 1):
+            t = i * step
+            current = sum(amplitude for start, amplitude in hits if start < t <= start + 10e-9)
+            out = 0.5 + sum(
+                25e-3 * amplitude * 10e-9 / 1e-15 * (t - start) / 100e-9 * math.exp(1 - (t - start) / 100e-9)
+                for start, amplitude in hits if t > start)
+            hit = 1.8 if any(a <= t < b for a, b in edges) else 0.0
+            rows.append((t, out, hit, current))
+        write_table(os.path.join(self.run, "channel.txt"), ["time", "v(out)", "v(hit)", "i(vsense)"], rows)
+
+    def test_clean_sequence(self):
+        self.write_channel([(2.05e-6, 2.2e-6), (5.05e-6, 5.2e-6), (8.05e-6, 8.6e-6)])
+        values = figures(post.channel, self.run)
+        self.assertAlmostEqual(values["gain_mv_fc"], 25, delta=0.3)
+        self.assertEqual(values["errors"], 0)
+
+    def test_missed_and_false(self):
+        self.write_channel([(2.05e-6, 2.2e-6), (8.05e-6, 8.6e-6), (9.5e-6, 9.6e-6)])
+        values = figures(post.channel, self.run)
+        self.assertEqual(values["missed"], 1)
+        self.assertEqual(values["false_hits"], 1)
+        self.assertEqual(values["errors"], 2)
+
+
+class Startup(Run):
+    def write_startup(self, final_amps, tau):
+        rows = []
+        for i in range(5001):
+            t = i * 20e-9
+            current = 0 if t < 10e-6 else final_amps * (1 - math.exp(-(t - 10e-6) / tau))
+            rows.append((t, current * 5.1e3))
+        write_table(os.path.join(self.run, "startup.txt"), ["time", "vres"], rows)
+        with open(os.path.join(self.run, "startup_values.txt"), "w") as handle:
+            handle.write("ramp_end = 1.0e-05\nrbias = 5.1e+03\n")
+
+    def test_known_delay(self):
+        self.write_startup(10e-6, 1e-6)
+        self.assertAlmostEqual(figures(post.startup, self.run)["time_us"], math.log(10), delta=0.03)
+
+    def test_no_figure_when_dead(self):
+        self.write_startup(1e-6, 1e-6)
+        self.assertNotIn("time_us", figures(post.startup, self.run))
+
+
+if __name__ == "__main__":
+    unittest.main()
