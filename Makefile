@@ -9,7 +9,7 @@ CORNERS := tt ss_hot ss_cold ff_cold
 
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlists channel check test signoff pending dctable trimsweep crossings clean
+.PHONY: all netlists channel check test signoff pending dctable trimsweep trimtable clean
 
 all: channel
 
@@ -48,10 +48,15 @@ pending:
 
 # RECORDED RUNS
 dctable: netlists
-	$(PYTHON) tools/dctable.py $(CORNERS) > doc/dc_table.rst
+	$(PYTHON) tools/dctable.py $(CORNERS) sf_cold fs_cold > doc/dc_table.rst.new
+	mv doc/dc_table.rst.new doc/dc_table.rst
 
 trimsweep: netlists
-	$(PYTHON) tools/trimsweep.py > doc/trim_sweep.rst
+	$(PYTHON) tools/trimsweep.py > doc/trim_sweep.rst.new
+	mv doc/trim_sweep.rst.new doc/trim_sweep.rst
+
+trimtable:
+	$(PYTHON) tools/trimtable.py > doc/trim.rst
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 tilpz threshold offset in charge at the common ith
 .include ../spice/tilpz.spice
-.param cdet=10p ileak=1n ith=1u qcal=0 tcal=1u
+.param cdet=10p ileak=1n ith=1u qcal=0 tcal=1u qhit=0 thit=3u
 .param b0=0 b1=0 b2=1 b3=1
 vdd vdd 0 {vdd}
 .include lib/fixture.sp
@@ -9,11 +9,11 @@ vdd vdd 0 {vdd}
 idet det 0 pulse(0 {0.4u * (1 - pull)} 2u 1n 1n 9n 1)
 
 * REFERENCE RAMP
-* A bench current on the comparator's reference walks it from 50 mV above its nominal level to
-* 75 mV below, with the detector quiet,, at 5 mV/us, slow against the comparator's 20 ns delay. A DC sweep would do the
-* same, but needs gmin stepping at each point near the trip.
+* A bench current on the comparator's reference walks it from 150 mV above its nominal level
+* to 150 mV below at 12 mV/us, with the detector quiet. That is slow against the comparator's
+* 20 ns delay. A DC sweep would do the same, but needs gmin stepping at each point near the trip.
 .param pull=0
-ipull xdut.xdisc.thr 0 pwl(0 {-2u * pull} 1u {-2u * pull} 26u {3u * pull})
+ipull xdut.xdisc.thr 0 pwl(0 {-6u * pull} 1u {-6u * pull} 26u {6u * pull})
 
 .control
 set num_threads=1

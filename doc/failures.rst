@@ -24,3 +24,57 @@ CSA load noise copied from the bias
   worth well over 100 e. Fix: vbp reaches the load gates through a series string of long
   NMOS devices with about 4 pF of PMOS gate capacitance, and the load runs at L 4 um, which
   lowers its own gm and flicker noise.
+
+Cascode bias noise at the CSA output
+  The first channel run gave 1125 e at tt. The noise bench's contributor list put the bias
+  block's mirrors and resistors on top. Cause: vcasn and vcasp were unfiltered, and their
+  noise moves the drains of the short-L input device and of the load, whose output
+  resistance turns it into current. Fix: each cascode gate is fed through eight long NMOS in
+  triode and about 7 pF of MOS gate capacitance inside csa. ENC at tt fell to 636 e.
+
+Channel gain 10% low
+  The first channel run gave 22.4 mV/fC at tt, under the 22.5 mV/fC floor of function_tt.
+  Cause: the CSA's effective feedback capacitance (Cf plus Mf's drain-to-well junction) and
+  the ballistic deficit with 10 pF, neither of which is in the ideal gain formula. Fix: R2
+  of 26.5 kOhm in place of 29.4 kOhm, so stage 2 gains 7.5. The channel gives 25 mV/fC.
+
+Baseline offset from the op-amp mirror loads
+  A 30-sample run of the threshold bench at 1.62 V gave baseline offsets of -45 to +63 mV
+  and a threshold spread near 1.3 fC. Cause: the NMOS mirror loads of A1 and A2 were small
+  (12.5 um2 and 2 um2 at L 0.5), so their mismatch, times their gm over the pair's gm,
+  dominated each op-amp's offset. The same devices gave about 430 e of noise. A first fix
+  with L 4 loads cut the noise, but took A2's phase margin to 35 degrees, and the larger
+  Miller capacitors that restored it slowed the shaper until calibration reached code 1 at
+  tt. Fix: loads at L 1 (A1) and L 2 (A2), A1's output stage at 20 uA for its second pole,
+  and Miller capacitors of 0.3 and 0.25 pF.
+
+Comparator ringing near the trip point
+  With the input within about 10 mV of the reference, the comparator oscillated at about
+  4 MHz at ss_cold and sf_cold. Cause: the gain stage's swing reached the bias gates through
+  the current-source mirror, and the input pair kicked back onto thr. Fix: 2 pF from ib to
+  vdd, and 2 pF from thr to vref.
+
+Threshold search by DC sweep
+  The first threshold bench found the trip point with a DC sweep of the reference. Near the
+  trip each point needed gmin stepping, and a 30-sample run had not finished after 10
+  minutes. Fix: a slow transient ramp of the reference, 12 mV/us, with the detector quiet.
+
+Small hits lost beside a large one
+  The channel bench's measurement missed the 2 fC hit of its sequence. Cause: a current
+  pulse was taken where it exceeded 10% of the largest pulse, and 2 fC is exactly 10% of
+  20 fC. Fix: 2% of the largest, with each pulse widened until the current falls to 0.1%.
+  A test case with 4, 2 and 20 fC hits covers it.
+
+Slow injection at ss_cold
+  At ss_cold the calibration's injected pulse peaked about 25 ns later than a detector pulse
+  of the same charge, so calibration chose a code that was too short. Cause: the benches held
+  tp_hi near 0.9 V, where at 1.62 V and -20 C neither device of the injector's transmission
+  gate conducts well, so the switch and Cinj formed an RC of tens of ns. Fix: the benches hold
+  tp_hi and tp_lo at 0.5 and 0.4 V, where the NMOS is fully on, and the pin table states
+  0 to 0.6 V.
+
+Comparator kickback on out
+  The trim sweep at tt showed tp barely moving for codes 0 to 7 and then jumping by 23%.
+  Cause: when the comparator switched, its 0.65 pF input pair kicked about 2 mV onto out
+  near the peak, which gave the flat top two humps, and the peak jumped from one to the
+  other. Fix: 20 kOhm of res_high_po between inp and the pair inside disc.

@@ -15,7 +15,7 @@ CORNER = "tt"
 
 BODY = """
 vdd vdd 0 {vdd}
-.param cdet=10p ileak=1n ith=1u qcal=0 tcal=1u b0=%(b0)d b1=%(b1)d b2=%(b2)d b3=%(b3)d
+.param cdet=10p ileak=1n ith=1u qcal=0 tcal=1u qhit=0 thit=3u b0=%(b0)d b1=%(b1)d b2=%(b2)d b3=%(b3)d
 .include %(fixture)s
 idet det 0 pulse(0 0.4u 2u 1n 1n 9n 1)
 .control
@@ -72,6 +72,10 @@ def main():
     best = min(range(16), key=lambda code: abs(results[code][0] - 100))
     lines.append("The code nearest to 100 ns at tt is %d (%.1f ns)." % (best, results[best][0]))
     lines.append("tp rises with every code." if order_ok else "tp does NOT rise with every code.")
+    steps = [(results[code][0] / results[code - 1][0] - 1) * 100 for code in range(1, 16)]
+    largest = max(range(15), key=lambda index: steps[index])
+    lines.append("The largest step is %.1f%%, from code %d to %d. The RC products step by 6.8%%; the "
+                 "amplifiers' delays make the steps of tp uneven." % (steps[largest], largest, largest + 1))
     print("\n".join(lines))
     return 0
 

@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 1060 -660 0 0 {name=l29 lab=vbp}
 C {devices/lab_pin.sym} 1100 -630 2 0 {name=l30 lab=vbpd}
 C {devices/lab_pin.sym} 1100 -660 2 0 {name=l31 lab=vdd}
 T {2 load fingers at 20 uA} 1125 -665 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 -540 0 0 {name=M9 W=10 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -540 0 0 {name=M9 W=10 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -570 2 0 {name=l32 lab=vbpd}
 C {devices/lab_pin.sym} 1060 -540 0 0 {name=l33 lab=vcasp}
 C {devices/lab_pin.sym} 1100 -510 2 0 {name=l34 lab=vbp}
@@ -83,28 +83,27 @@ C {devices/lab_pin.sym} 1100 -390 2 0 {name=l38 lab=ib_ref}
 C {devices/lab_pin.sym} 1100 -420 2 0 {name=l39 lab=vdd}
 T {replica source, 1/20 of load} 1125 -425 0 0 0.2 0.2 {}
 T {VCASP} 1460 -920 0 0 0.3 0.3 {}
-T {vdd minus one cascode Vsg minus the drop on
-R2, which sets the load drain. At the ss
-corners vcasp falls to about 60 mV and M11
-leaves saturation, so the load drain then
-sits only 0.3 V below vdd.} 1460 -890 0 0 0.2 0.2 {}
+T {vdd minus one LVT cascode Vsg minus the drop
+on R2, which sets the load drain about 0.7 V
+below vdd, well clear of the load's 0.42 V
+saturation voltage.} 1460 -890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -780 0 0 {name=M11 W=10 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -810 2 0 {name=l40 lab=vcasp}
 C {devices/lab_pin.sym} 1480 -780 0 0 {name=l41 lab=n1}
 C {devices/lab_pin.sym} 1520 -750 2 0 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 1520 -780 2 0 {name=l43 lab=vss}
 T {4 units, 5 uA} 1545 -785 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -660 0 0 {name=M12 W=10 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -660 0 0 {name=M12 W=10 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -690 2 0 {name=l44 lab=cpr}
 C {devices/lab_pin.sym} 1480 -660 0 0 {name=l45 lab=vcasp}
 C {devices/lab_pin.sym} 1520 -630 2 0 {name=l46 lab=vcasp}
 C {devices/lab_pin.sym} 1520 -660 2 0 {name=l47 lab=vdd}
 T {cascode unit, Vsg replica} 1545 -665 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1520 -540 0 0 {name=R2 W=0.35 L=116 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1520 -540 0 0 {name=R2 W=0.35 L=150 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1520 -570 2 0 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} 1520 -510 2 0 {name=l49 lab=cpr}
 C {devices/lab_pin.sym} 1500 -540 0 0 {name=l50 lab=vdd}
-T {116 kOhm: 0.55 V at 5 uA} 1545 -545 0 0 0.2 0.2 {}
+T {150 kOhm: 0.75 V at 5 uA} 1545 -545 0 0 0.2 0.2 {}
 T {VCASN} 1880 -920 0 0 0.3 0.3 {}
 T {Cascode Vgs plus the drop on R3, which sets
 the input device drain.} 1880 -890 0 0 0.2 0.2 {}

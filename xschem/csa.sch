@@ -21,12 +21,12 @@ C {devices/lab_pin.sym} 280 -620 0 0 {name=l2 lab=vbpf}
 C {devices/lab_pin.sym} 320 -590 2 0 {name=l3 lab=ptop}
 C {devices/lab_pin.sym} 320 -620 2 0 {name=l4 lab=vdd}
 T {load, 40 bias units: L 4 um for low gm and noise} 345 -615 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -520 0 0 {name=M3 W=200 L=0.5 nf=40 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -520 0 0 {name=M3 W=200 L=0.5 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -550 2 0 {name=l5 lab=ptop}
 C {devices/lab_pin.sym} 280 -520 0 0 {name=l6 lab=vcaspf}
 C {devices/lab_pin.sym} 320 -490 2 0 {name=l7 lab=out}
 C {devices/lab_pin.sym} 320 -520 2 0 {name=l8 lab=vdd}
-T {cascode, 40 units} 345 -515 0 0 0.2 0.2 {}
+T {LVT cascode, 40 units: load drain 0.7 V below vdd} 345 -515 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -420 0 0 {name=M2 W=200 L=0.5 nf=40 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -450 2 0 {name=l9 lab=out}
 C {devices/lab_pin.sym} 280 -420 0 0 {name=l10 lab=vcasnf}
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 1270 -290 2 0 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 1270 -320 2 0 {name=l66 lab=vdd}
 T {VREF REPLICA} 1500 -720 0 0 0.3 0.3 {}
 T {One twentieth of the amplifier in unity feedback, so vref is the input's DC level at the same drain voltage.} 1500 -690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 -560 0 0 {name=M19 W=10 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -560 0 0 {name=M19 W=10 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -590 2 0 {name=l67 lab=ib_ref}
 C {devices/lab_pin.sym} 1540 -560 0 0 {name=l68 lab=vcaspf}
 C {devices/lab_pin.sym} 1580 -530 2 0 {name=l69 lab=vref}

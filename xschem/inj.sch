@@ -62,4 +62,5 @@ top plate on in} 1000 -440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -290 0 0 {name=C1 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -320 0 0 {name=l33 lab=in}
 C {devices/lab_pin.sym} 1000 -260 0 0 {name=l34 lab=bot}
-T {Switches see the plate only: 2 um NMOS and 4 um PMOS settle 100 fF in well under a ns.} 560 -160 0 0 0.2 0.2 {}
+T {Switches see the plate only: 2 um NMOS and 4 um PMOS settle 100 fF in well under a ns with tp_hi and tp_lo
+below 0.6 V. Near mid-supply at 1.62 V and -20 C neither device conducts well, and the injection slows to tens of ns.} 560 -160 0 0 0.2 0.2 {}

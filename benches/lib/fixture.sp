@@ -8,10 +8,12 @@ ileak in 0 {ileak}
 vsense in det 0
 
 * INJECTION
-* A falling step of tp_hi with inj_sel low puts -Cinj dV onto in, as electrons would.
-vtphi tphi_src 0 pwl(0 0.9 {tcal} 0.9 {tcal + 2n} {0.9 - qcal / 100f})
+* A falling step of tp_hi with inj_sel low puts -Cinj dV onto in, as electrons would. The
+* first step is the calibration's, the second a bench's own hit.
+vtphi tphi_src 0 pwl(0 0.5 {tcal} 0.5 {tcal + 2n} {0.5 - qcal / 100f}
++ {thit} {0.5 - qcal / 100f} {thit + 2n} {0.5 - (qcal + qhit) / 100f})
 rtphi tphi_src tp_hi 50
-vtplo tplo_src 0 0.8
+vtplo tplo_src 0 0.4
 rtplo tplo_src tp_lo 50
 vsel sel_src 0 0
 rsel sel_src sel 1k

@@ -11,7 +11,7 @@ PORTS = [("opin", "vbp"), ("opin", "vcasp"), ("opin", "vcasn"), ("iopin", "ib_re
          ("iopin", "vdd"), ("iopin", "vss")]
 
 # name, kind, W, L, nf, (d, g, s, b), note
-N, P, NL = "nfet_01v8", "pfet_01v8", "nfet_01v8_lvt"
+N, P, NL, PL = "nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"
 SECTIONS = [
     ("BETA MULTIPLIER", None, [
         ("M1", N, 20, 1, 8, ("n1", "n1", "vss", "vss"), "8 units of 2.5 um, weak inversion"),
@@ -26,13 +26,13 @@ SECTIONS = [
     ("VBP", "Cascoded diode of the CSA load unit, so its drain sits where the load's does.", [
         ("M7", N, 40, 1, 16, ("vbp", "n1", "vss", "vss"), "16 units, 20 uA"),
         ("M8", P, 10, 4, 2, ("vbpd", "vbp", "vdd", "vdd"), "2 load fingers at 20 uA"),
-        ("M9", P, 10, 0.5, 2, ("vbp", "vcasp", "vbpd", "vdd"), "cascode unit as in CSA"),
+        ("M9", PL, 10, 0.5, 2, ("vbp", "vcasp", "vbpd", "vdd"), "cascode unit as in CSA"),
         ("M10", P, 10, 4, 2, ("ib_ref", "vbp", "vdd", "vdd"), "replica source, 1/20 of load"),
     ]),
-    ("VCASP", "vdd minus one cascode Vsg minus the drop on R2, which sets the load drain. At the ss corners vcasp falls to about 60 mV and M11 leaves saturation, so the load drain then sits only 0.3 V below vdd.", [
+    ("VCASP", "vdd minus one LVT cascode Vsg minus the drop on R2, which sets the load drain about 0.7 V below vdd, well clear of the load's 0.42 V saturation voltage.", [
         ("M11", N, 10, 1, 4, ("vcasp", "n1", "vss", "vss"), "4 units, 5 uA"),
-        ("M12", P, 10, 0.5, 2, ("vcasp", "vcasp", "cpr", "vdd"), "cascode unit, Vsg replica"),
-        ("R2", "res", 0.35, 116, None, ("vdd", "cpr", "vdd"), "116 kOhm: 0.55 V at 5 uA"),
+        ("M12", PL, 10, 0.5, 2, ("vcasp", "vcasp", "cpr", "vdd"), "cascode unit, Vsg replica"),
+        ("R2", "res", 0.35, 150, None, ("vdd", "cpr", "vdd"), "150 kOhm: 0.75 V at 5 uA"),
     ]),
     ("VCASN", "Cascode Vgs plus the drop on R3, which sets the input device drain.", [
         ("M13", P, 10, 2, 2, ("vcasn", "pcore", "vdd", "vdd"), "L 2 for about 4 uA"),

@@ -10,12 +10,15 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path
 R_FIXED = 380.3
 R_PER_UM = 324.8
 MIM_CA = 2e-15          # F/um2, sides grow by 0.15 um
-CC1 = float(os.environ.get("CC1", 0.25e-12))
-RZ1 = float(os.environ.get("RZ1", 15000.0))
-CC2 = float(os.environ.get("CC2", 0.15e-12))
-RZ2 = float(os.environ.get("RZ2", 16000.0))
-W16 = float(os.environ.get("W16", 5.5))
-W26 = float(os.environ.get("W26", 18))
+CC1 = float(os.environ.get("CC1", 0.3e-12))
+RZ1 = float(os.environ.get("RZ1", 10000.0))
+CC2 = float(os.environ.get("CC2", 0.3e-12))
+RZ2 = float(os.environ.get("RZ2", 20000.0))
+W16 = float(os.environ.get("W16", 10))
+A1_LOAD_L = float(os.environ.get("A1_LOAD_L", 1))
+A2_LOAD_L = float(os.environ.get("A2_LOAD_L", 2))
+A2_TAIL_UNITS = int(os.environ.get("A2_TAIL_UNITS", 4))
+W26 = 5 * 30 / (2.5 * A2_TAIL_UNITS)  # M25 density at 30 uA
 LN = float(os.environ.get("LN", 0.5))
 BIAS_PFET = os.environ.get("BIAS_PFET", "pfet_01v8_lvt")
 
@@ -117,30 +120,30 @@ mos("pfet_01v8_lvt", "M12", x0 + 260, y0 + 110, 200, 1.5, 10, "a1_mirror", "vg1"
     "300 um2: offset budget")
 mos("pfet_01v8_lvt", "M13", x0 + 520, y0 + 110, 200, 1.5, 10, "a1_first", "vref_f", "a1_tail", "a1_tail",
     "300 um2: offset budget")
-mos("nfet_01v8", "M14", x0 + 260, y0 + 220, 25, LN, 10, "a1_mirror", "a1_mirror", "vss", "vss",
-    "50 uA, 2.5 um fingers")
-mos("nfet_01v8", "M15", x0 + 520, y0 + 220, 25, LN, 10, "a1_first", "a1_mirror", "vss", "vss",
-    "50 uA, 2.5 um fingers")
-mos("nfet_01v8", "M16", x0 + 780, y0 + 220, W16, LN, 2, "a1out", "a1_first", "vss", "vss",
-    "M15 / 5: no systematic offset")
-mos(BIAS_PFET, "M17", x0 + 780, y0, 8, 1, 2, "a1out", "ib1", "vdd", "vdd", "10 uA, copies MB1")
+mos("nfet_01v8", "M14", x0 + 260, y0 + 220, 25, A1_LOAD_L, 5, "a1_mirror", "a1_mirror", "vss", "vss",
+    "50 uA, long L: low gm for noise and offset")
+mos("nfet_01v8", "M15", x0 + 520, y0 + 220, 25, A1_LOAD_L, 5, "a1_first", "a1_mirror", "vss", "vss",
+    "50 uA, long L: low gm for noise and offset")
+mos("nfet_01v8", "M16", x0 + 780, y0 + 220, W16, A1_LOAD_L, 2, "a1out", "a1_first", "vss", "vss",
+    "M15 x 2 / 5: no systematic offset")
+mos(BIAS_PFET, "M17", x0 + 780, y0, 16, 1, 4, "a1out", "ib1", "vdd", "vdd", "20 uA, 2 x MB1: second pole")
 cap("C11", x0 + 1040, y0 + 100, CC1, "a1out", "a1_comp", "Miller, sets loop bandwidth")
 res("R11", x0 + 1040, y0 + 220, res_length(RZ1), "a1_comp", "a1_first", "zero into left half plane")
 
 # A2
 x0, y0 = 300, -280
 text(x0 - 40, y0 - 60, "A2", 0.3)
-mos(BIAS_PFET, "M21", x0, y0, 8, 1, 4, "a2_tail", "ib2", "vdd", "vdd", "tail, 2 x ib2 = 10 uA")
+mos(BIAS_PFET, "M21", x0, y0, 4 * A2_TAIL_UNITS, 1, 2 * A2_TAIL_UNITS, "a2_tail", "ib2", "vdd", "vdd", "tail, %d x ib2" % A2_TAIL_UNITS)
 mos("pfet_01v8_lvt", "M22", x0 + 260, y0 + 110, 200, 1.5, 10, "a2_mirror", "vg2", "a2_tail", "a2_tail",
     "300 um2: offset budget")
 mos("pfet_01v8_lvt", "M23", x0 + 520, y0 + 110, 200, 1.5, 10, "a2_first", "vref_f", "a2_tail", "a2_tail",
     "300 um2: offset budget")
-mos("nfet_01v8", "M24", x0 + 260, y0 + 220, 4, LN, 2, "a2_mirror", "a2_mirror", "vss", "vss",
-    "5 uA, 2 um fingers")
-mos("nfet_01v8", "M25", x0 + 520, y0 + 220, 4, LN, 2, "a2_first", "a2_mirror", "vss", "vss",
-    "5 uA, 2 um fingers")
-mos("nfet_01v8", "M26", x0 + 780, y0 + 220, W26, LN, 9, "out", "a2_first", "vss", "vss",
-    "M25 x 4.5, trimmed for zero offset")
+mos("nfet_01v8", "M24", x0 + 260, y0 + 220, 5, A2_LOAD_L, 1, "a2_mirror", "a2_mirror", "vss", "vss",
+    "5 uA, long L: low gm for noise and offset")
+mos("nfet_01v8", "M25", x0 + 520, y0 + 220, 5, A2_LOAD_L, 1, "a2_first", "a2_mirror", "vss", "vss",
+    "5 uA, long L: low gm for noise and offset")
+mos("nfet_01v8", "M26", x0 + 780, y0 + 220, W26, A2_LOAD_L, max(1, round(W26 / 5)), "out", "a2_first", "vss", "vss",
+    "M25 density at 30 uA")
 mos(BIAS_PFET, "M27", x0 + 780, y0, 24, 1, 12, "out", "ib2", "vdd", "vdd", "30 uA: slews 35 mV/ns")
 cap("C21", x0 + 1040, y0 + 100, CC2, "out", "a2_comp", "Miller, sets loop bandwidth")
 res("R21", x0 + 1040, y0 + 220, res_length(RZ2), "a2_comp", "a2_first", "zero into left half plane")
