@@ -4,11 +4,12 @@ PYTHON ?= python3
 
 LEAVES := csa fbres pz shaper disc bias inj
 CELLS := core shaper disc bias inj
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold
 
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
+.SECONDARY:
 .PHONY: all netlists channel check test signoff pending dctable trimsweep trimtable clean
 
 all: channel
