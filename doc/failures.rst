@@ -36,17 +36,24 @@ Channel gain 10% low
   The first channel run gave 22.4 mV/fC at tt, under the 22.5 mV/fC floor of function_tt.
   Cause: the CSA's effective feedback capacitance (Cf plus Mf's drain-to-well junction) and
   the ballistic deficit with 10 pF, neither of which is in the ideal gain formula. Fix: R2
-  of 26.5 kOhm in place of 29.4 kOhm, so stage 2 gains 7.5. The channel gives 25 mV/fC.
+  below the 29.4 kOhm of the formula. It is now 25 kOhm (stage 2 gains 8.0), which also
+  makes up for the slower op-amps of the offset fix below.
 
 Baseline offset from the op-amp mirror loads
   A 30-sample run of the threshold bench at 1.62 V gave baseline offsets of -45 to +63 mV
-  and a threshold spread near 1.3 fC. Cause: the NMOS mirror loads of A1 and A2 were small
-  (12.5 um2 and 2 um2 at L 0.5), so their mismatch, times their gm over the pair's gm,
-  dominated each op-amp's offset. The same devices gave about 430 e of noise. A first fix
-  with L 4 loads cut the noise, but took A2's phase margin to 35 degrees, and the larger
-  Miller capacitors that restored it slowed the shaper until calibration reached code 1 at
-  tt. Fix: loads at L 1 (A1) and L 2 (A2), A1's output stage at 20 uA for its second pole,
-  and Miller capacitors of 0.3 and 0.25 pF.
+  and a threshold spread of 0.75 fC, against 0.5 fC. Cause: the NMOS mirror loads of A1 and
+  A2 were small (12.5 um2 and 2 um2 at L 0.5), so their mismatch, times their gm over the
+  pair's gm, dominated each op-amp's offset. The same devices gave about 430 e of noise.
+  Three attempts were run:
+
+  - L 4 loads in both op-amps cut the noise, but took A2's phase margin to 35 degrees, and
+    the Miller capacitors that restored it slowed the shaper until calibration reached code 1
+    at tt. Rejected.
+  - L 1 loads in A1 and L 2 in A2, A1's output stage at 20 uA for its second pole, A2's tail
+    at 20 uA: 0.53 fC, and the trim range held.
+  - L 2 loads in A1 and L 4 in A2, with 0.35 and 0.45 pF Miller capacitors: 0.44 fC, met.
+    The slower op-amps push calibration to shorter codes, which costs about 1% of
+    collection.
 
 Comparator ringing near the trip point
   With the input within about 10 mV of the reference, the comparator oscillated at about
@@ -77,4 +84,7 @@ Comparator kickback on out
   The trim sweep at tt showed tp barely moving for codes 0 to 7 and then jumping by 23%.
   Cause: when the comparator switched, its 0.65 pF input pair kicked about 2 mV onto out
   near the peak, which gave the flat top two humps, and the peak jumped from one to the
-  other. Fix: 20 kOhm of res_high_po between inp and the pair inside disc.
+  other. The sweep with the comparator held off (ith 10 uA) stepped evenly, which confirmed
+  it. Fix: a res_high_po resistor between inp and the pair inside disc. 20 kOhm left steps
+  of 10 and 18%; 60 kOhm leaves at most 6.8%. The lighter load on out then took A2's phase
+  margin to 53 degrees at ff_cold, and its Miller capacitor went from 0.35 to 0.45 pF.

@@ -129,11 +129,11 @@ C {devices/lab_pin.sym} 2200 -930 2 0 {name=l71 lab=thr}
 C {devices/lab_pin.sym} 2200 -870 2 0 {name=l72 lab=vref}
 C {devices/lab_pin.sym} 2180 -900 0 0 {name=l73 lab=vss}
 T {Rth 25 kOhm, 1 uA gives 25 mV} 2225 -895 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 -1050 0 0 {name=R2 W=1 L=61.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2200 -1050 0 0 {name=R2 W=1 L=183.0 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2200 -1080 2 0 {name=l74 lab=inp}
 C {devices/lab_pin.sym} 2200 -1020 2 0 {name=l75 lab=inpf}
 C {devices/lab_pin.sym} 2180 -1050 0 0 {name=l76 lab=vss}
-T {isolates out from the pair's kickback} 2225 -1045 0 0 0.2 0.2 {}
+T {60 kOhm: isolates out from the pair's kickback} 2225 -1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -750 0 0 {name=C2 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 -780 2 0 {name=l77 lab=thr}
 C {devices/lab_pin.sym} 2200 -720 2 0 {name=l78 lab=vref}

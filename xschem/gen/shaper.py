@@ -10,13 +10,13 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path
 R_FIXED = 380.3
 R_PER_UM = 324.8
 MIM_CA = 2e-15          # F/um2, sides grow by 0.15 um
-CC1 = float(os.environ.get("CC1", 0.3e-12))
+CC1 = float(os.environ.get("CC1", 0.35e-12))
 RZ1 = float(os.environ.get("RZ1", 10000.0))
-CC2 = float(os.environ.get("CC2", 0.3e-12))
+CC2 = float(os.environ.get("CC2", 0.45e-12))
 RZ2 = float(os.environ.get("RZ2", 20000.0))
 W16 = float(os.environ.get("W16", 10))
-A1_LOAD_L = float(os.environ.get("A1_LOAD_L", 1))
-A2_LOAD_L = float(os.environ.get("A2_LOAD_L", 2))
+A1_LOAD_L = float(os.environ.get("A1_LOAD_L", 2))
+A2_LOAD_L = float(os.environ.get("A2_LOAD_L", 4))
 A2_TAIL_UNITS = int(os.environ.get("A2_TAIL_UNITS", 4))
 W26 = 5 * 30 / (2.5 * A2_TAIL_UNITS)  # M25 density at 30 uA
 LN = float(os.environ.get("LN", 0.5))
@@ -156,9 +156,9 @@ text(x0 - 40, y0 - 35, "Each string is tapped at its code's value less the switc
 cap("C31", x0, y0 + 40, 0.6e-12, "a1out", "vg1", "Csh 0.6 pF, gain Cpz/Csh = 5")
 cap("C32", x0 + 260, y0 + 40, 0.5e-12, "out", "vg2", "C3 0.5 pF")
 
-# R2 is 10% below the 29.4 kOhm of the ideal gain, which makes up for the CSA's
+# R2 is 15% below the 29.4 kOhm of the ideal gain, which makes up for the CSA's
 # effective Cf (Cf plus junctions) and the ballistic deficit, so the channel peaks at 25 mV/fC.
-R2_NOMINAL = 26.5e3
+R2_NOMINAL = 25e3
 
 ratio = (1.2 / 0.45) ** (1.0 / 15)
 strings = [

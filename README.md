@@ -48,28 +48,36 @@ calibrate it first.
 |---|---|---|---|---|---|
 | undershoot | at most 1% | 0% | 0.001%, ff_cold | yes | schematic |
 | undershoot_stretch | at most 0.3% | 0% | 0.001%, ff_cold | yes (stretch) | schematic |
-| threshold_spread | at most 0.5 fC sigma | 0.53 fC (30 samples at 1.62 V) | | no | schematic |
-| collection | at least 97% | 95.4% | 92.7%, ss_cold | no (ff_cold only) | schematic |
-| peaking | 80 to 120 ns | 98.7 ns | 101.8 ns, ss_hot | yes | schematic |
-| enc | at most 700 e | 559 e | 669 e, ss_hot | yes | schematic |
-| enc_stretch | at most 500 e | 559 e | 669 e, ss_hot | no (stretch, ff_cold only) | schematic |
+| threshold_spread | at most 0.5 fC sigma | 0.46 fC (30 samples at 1.62 V) | | yes | schematic |
+| collection | at least 97% | 95.4% | 91.5%, ss_cold | no (ff_cold only) | schematic |
+| peaking | 80 to 120 ns | 98.8 ns | 106.0 ns, ss_hot | yes | schematic |
+| enc | at most 700 e | 550 e | 657 e, ss_hot | yes | schematic |
+| enc_stretch | at most 500 e | 550 e | 657 e, ss_hot | no (stretch, ff_cold only) | schematic |
 | power | at most 1.4 mW, tt | 1.315 mW | | yes | schematic |
-| function_tt | 22.5 to 27.5 mV/fC, tt | 25.2 mV/fC | | yes | schematic |
+| function_tt | 22.5 to 27.5 mV/fC, tt | 24.8 mV/fC | | yes | schematic |
 | function | 0 errors | 0 | 0 at every corner | yes | schematic |
-| csa_stability | at least 60 deg, 0 and 10 pF | 88.6 deg | 87.9 deg, ss_cold | yes | schematic |
-| shaper_stability | at least 60 deg | 63.7 deg | 60.4 deg, ff_cold | yes | schematic |
+| csa_stability | at least 60 deg, 0 and 10 pF | 87.0 deg | 86.9 deg, ss_hot | yes | schematic |
+| shaper_stability | at least 60 deg | 67.1 deg | 62.6 deg, ff_cold | yes | schematic |
 | startup | 0 to 20 us | 0 us | 3.6 us, ss_cold | yes | schematic |
-| pz_match_at_ith (own row) | within 2 mV | -0.13 mV | -0.15 mV, ss_hot | yes | schematic |
+| pz_match_at_ith (own row) | within 2 mV | -0.16 mV | -0.19 mV, ss_hot | yes | schematic |
 | selftest, model_agreement, selftest_model, logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | | | not built | |
 
 "Worst" is the corner where the row comes nearest its limit. The channel gain follows the MIM
 corner, so each bench converts to charge with its own corner's gain.
 
-The plan's estimates were 1.17 mW of power at tt and about 410 e of ENC. We measure
-1.315 mW at tt, because the bias block draws about 70 uA against the 50 uA budgeted and
-the op-amps' tails and output stages run above plan for their speed and phase margin, and 559 e at tt and 669 e at ss_hot. The
-noise bench prints the largest contributors; the input device gives most of it, then the
-CSA load, the op-amps' mirror loads and Rsh.
+## Budgets
+
+| Quantity | Plan's estimate | Measured | Run |
+|---|---|---|---|
+| Power at tt | 1.17 mW | 1.315 mW | power bench, schematic |
+| ENC with 10 pF | about 410 e (ss_hot) | 550 e at tt, 657 e at ss_hot | noise bench, schematic |
+| Supply current at tt | 650 uA | 700 uA | doc/dc_table.rst, schematic |
+
+Power is above the estimate because the bias block draws about 70 uA against the 50 uA
+budgeted, and the op-amps' tails and output stages run above plan for speed and phase
+margin. ENC is above the estimate mainly because the input device gives about 410 e alone
+with its flicker noise; the noise bench prints the largest contributors after it (the CSA
+load, the op-amps' mirror loads and Rsh).
 
 Rows that are not met, or parts that are not built yet, are listed in signoff/pending with
 their measured values and reasons.
