@@ -88,3 +88,14 @@ Comparator kickback on out
   it. Fix: a res_high_po resistor between inp and the pair inside disc. 20 kOhm left steps
   of 10 and 18%; 60 kOhm leaves at most 6.8%. The lighter load on out then took A2's phase
   margin to 53 degrees at ff_cold, and its Miller capacitor went from 0.35 to 0.45 pF.
+
+Charge collection with the detector (open)
+  With calibration, the peak with 10 pF on in was 95.4% of the peak without it at tt and
+  91.5% at ss_cold, against 97%. Cause: ballistic deficit. The CSA settles with a time
+  constant near 16 ns with 10 pF, because its output carries Cpz, Cf, the wells and the Mf
+  gates (about 5.7 pF), and the op-amps' delays make calibration choose short RC codes.
+  Attempt 1: the 2 pF capacitor on vgf returns to out in place of vss, so the Mf gates follow
+  out during a pulse and leave the CSA's load. The pole-zero match does not depend on vgf's
+  dynamics, because the copies share Mf's gate and source. Collection rose by about 1%,
+  to 96.3% at tt and 92.6% at ss_cold.
+  Not met yet, and listed in signoff/pending.

@@ -42,6 +42,8 @@ C {devices/lab_pin.sym} 1020 -260 2 0 {name=l16 lab=vss}
 T {20 units take ib_fb, 100 nA} 1045 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -400 0 0 {name=C1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -430 2 0 {name=l17 lab=vgf}
-C {devices/lab_pin.sym} 1000 -370 2 0 {name=l18 lab=vss}
-T {2 pF holds vgf against the kick from out} 1045 -395 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1000 -370 2 0 {name=l18 lab=out}
+T {2 pF to out: the Mf gates follow out during a pulse,
+so their gate capacitance leaves the CSA's load. vgf
+returns to the replica's level over about 16 us.} 1045 -395 0 0 0.2 0.2 {}
 T {vdd is not used by a device here. It is the n-well guard of the drawn row.} 240 -150 0 0 0.2 0.2 {}

@@ -46,18 +46,18 @@ calibrate it first.
 
 | Row | Limit | tt | Worst, at | Met | Netlist |
 |---|---|---|---|---|---|
-| undershoot | at most 1% | 0% | 0.001%, ff_cold | yes | schematic |
-| undershoot_stretch | at most 0.3% | 0% | 0.001%, ff_cold | yes (stretch) | schematic |
-| threshold_spread | at most 0.5 fC sigma | 0.46 fC (30 samples at 1.62 V) | | yes | schematic |
-| collection | at least 97% | 95.4% | 91.5%, ss_cold | no (ff_cold only) | schematic |
-| peaking | 80 to 120 ns | 98.8 ns | 106.0 ns, ss_hot | yes | schematic |
-| enc | at most 700 e | 550 e | 657 e, ss_hot | yes | schematic |
-| enc_stretch | at most 500 e | 550 e | 657 e, ss_hot | no (stretch, ff_cold only) | schematic |
+| undershoot | at most 1% | 0% | 0.002%, ff_cold | yes | schematic |
+| undershoot_stretch | at most 0.3% | 0% | 0.002%, ff_cold | yes (stretch) | schematic |
+| threshold_spread | at most 0.5 fC sigma | 0.45 fC (30 samples at 1.62 V) | | yes | schematic |
+| collection | at least 97% | 96.3% | 92.6%, ss_cold | no (ff_cold only) | schematic |
+| peaking | 80 to 120 ns | 101.3 ns | 96.6 ns, ss_cold | yes | schematic |
+| enc | at most 700 e | 542 e | 659 e, ss_hot | yes | schematic |
+| enc_stretch | at most 500 e | 542 e | 659 e, ss_hot | no (stretch, ff_cold only) | schematic |
 | power | at most 1.4 mW, tt | 1.315 mW | | yes | schematic |
-| function_tt | 22.5 to 27.5 mV/fC, tt | 24.8 mV/fC | | yes | schematic |
+| function_tt | 22.5 to 27.5 mV/fC, tt | 25.3 mV/fC | | yes | schematic |
 | function | 0 errors | 0 | 0 at every corner | yes | schematic |
-| csa_stability | at least 60 deg, 0 and 10 pF | 87.0 deg | 86.9 deg, ss_hot | yes | schematic |
-| shaper_stability | at least 60 deg | 67.1 deg | 62.6 deg, ff_cold | yes | schematic |
+| csa_stability | at least 60 deg, 0 and 10 pF | 81.1 deg (0 pF) | 80.9 deg, ss_hot, 0 pF | yes | schematic |
+| shaper_stability | at least 60 deg | 71.1 deg | 65.6 deg, ff_cold | yes | schematic |
 | startup | 0 to 20 us | 0 us | 3.6 us, ss_cold | yes | schematic |
 | pz_match_at_ith (own row) | within 2 mV | -0.16 mV | -0.19 mV, ss_hot | yes | schematic |
 | selftest, model_agreement, selftest_model, logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | | | not built | |
@@ -70,7 +70,7 @@ corner, so each bench converts to charge with its own corner's gain.
 | Quantity | Plan's estimate | Measured | Run |
 |---|---|---|---|
 | Power at tt | 1.17 mW | 1.315 mW | power bench, schematic |
-| ENC with 10 pF | about 410 e (ss_hot) | 550 e at tt, 657 e at ss_hot | noise bench, schematic |
+| ENC with 10 pF | about 410 e (ss_hot) | 542 e at tt, 659 e at ss_hot | noise bench, schematic |
 | Supply current at tt | 650 uA | 700 uA | doc/dc_table.rst, schematic |
 
 Power is above the estimate because the bias block draws about 70 uA against the 50 uA
