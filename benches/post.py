@@ -24,16 +24,22 @@ def detector_hits(table):
     return [(centre, charge / 1e-15) for _, centre, charge in hits]
 
 
-# BENCHES
-
-def undershoot(run):
-    table = measure.read_table(os.path.join(run, "undershoot.txt"))
+def single_hit(run, name):
+    """out and its one detector hit: time, out, hit centre, charge in fC, peak time, height."""
+    table = measure.read_table(os.path.join(run, name))
     time, out = column(table, "time"), column(table, "v(out)")
     hits = detector_hits(table)
     if len(hits) != 1:
-        raise MeasureError("expected one detector hit, found %d" % len(hits))
+        raise MeasureError("%s: expected one detector hit, found %d" % (name, len(hits)))
     t_hit, charge = hits[0]
-    _, _, height = measure.pulse_height(time, out, t_hit)
+    _, t_peak, height = measure.pulse_height(time, out, t_hit)
+    return time, out, t_hit, charge, t_peak, height
+
+
+# BENCHES
+
+def undershoot(run):
+    time, out, t_hit, charge, _, height = single_hit(run, "undershoot.txt")
     emit("undershoot_pct", measure.undershoot_pct(time, out, t_hit))
     emit("tail_pct", measure.tail_pct(time, out, t_hit))
     emit("peak_mv", height * 1e3)
@@ -41,13 +47,7 @@ def undershoot(run):
 
 
 def peaking(run):
-    table = measure.read_table(os.path.join(run, "peaking.txt"))
-    time, out = column(table, "time"), column(table, "v(out)")
-    hits = detector_hits(table)
-    if len(hits) != 1:
-        raise MeasureError("expected one detector hit, found %d" % len(hits))
-    t_hit, charge = hits[0]
-    _, t_peak, height = measure.pulse_height(time, out, t_hit)
+    _, _, t_hit, charge, t_peak, height = single_hit(run, "peaking.txt")
     emit("tp_ns", (t_peak - t_hit) * 1e9)
     emit("gain_mv_fc", height * 1e3 / charge)
 
@@ -68,13 +68,7 @@ def collection(run):
 
 
 def noise(run):
-    table = measure.read_table(os.path.join(run, "gain.txt"))
-    time, out = column(table, "time"), column(table, "v(out)")
-    hits = detector_hits(table)
-    if len(hits) != 1:
-        raise MeasureError("expected one detector hit, found %d" % len(hits))
-    t_hit, charge = hits[0]
-    _, _, height = measure.pulse_height(time, out, t_hit)
+    _, _, _, charge, _, height = single_hit(run, "gain.txt")
     volts_per_electron = height / (charge * ELECTRONS_PER_FC)
     values = measure.read_values(os.path.join(run, "noise.txt"))
     if "onoise_total" not in values:
@@ -115,13 +109,7 @@ def channel(run):
 
 def threshold(run):
     values = measure.read_values(os.path.join(run, "threshold_values.txt"))
-    table = measure.read_table(os.path.join(run, "gain.txt"))
-    time, out = column(table, "time"), column(table, "v(out)")
-    hits = detector_hits(table)
-    if len(hits) != 1:
-        raise MeasureError("expected one detector hit, found %d" % len(hits))
-    t_hit, charge = hits[0]
-    _, _, height = measure.pulse_height(time, out, t_hit)
+    _, _, _, charge, _, height = single_hit(run, "gain.txt")
     gain = height / charge
     sweep = measure.read_table(os.path.join(run, "sweep.txt"))
     margin, hit = column(sweep, "margin"), column(sweep, "v(hit)")

@@ -112,41 +112,42 @@ text(x0 - 40, y0 - 60, "BIAS", 0.3)
 mos(BIAS_PFET, "MB1", x0, y0, 8, 1, 2, "ib1", "ib1", "vdd", "vdd", "LVT diode, 10 uA: pin near 1.1 V")
 mos(BIAS_PFET, "MB2", x0 + 260, y0, 4, 1, 2, "ib2", "ib2", "vdd", "vdd", "LVT diode, 5 uA, 2 um fingers")
 
-# A1
-x0, y0 = 300, -640
-text(x0 - 40, y0 - 60, "A1", 0.3)
-mos(BIAS_PFET, "M11", x0, y0, 80, 1, 20, "a1_tail", "ib1", "vdd", "vdd", "tail, 10 x ib1 = 100 uA")
-mos("pfet_01v8_lvt", "M12", x0 + 260, y0 + 110, 200, 1.5, 10, "a1_mirror", "vg1", "a1_tail", "a1_tail",
-    "300 um2: offset budget")
-mos("pfet_01v8_lvt", "M13", x0 + 520, y0 + 110, 200, 1.5, 10, "a1_first", "vref_f", "a1_tail", "a1_tail",
-    "300 um2: offset budget")
-mos("nfet_01v8", "M14", x0 + 260, y0 + 220, 25, A1_LOAD_L, 5, "a1_mirror", "a1_mirror", "vss", "vss",
-    "50 uA, long L: low gm for noise and offset")
-mos("nfet_01v8", "M15", x0 + 520, y0 + 220, 25, A1_LOAD_L, 5, "a1_first", "a1_mirror", "vss", "vss",
-    "50 uA, long L: low gm for noise and offset")
-mos("nfet_01v8", "M16", x0 + 780, y0 + 220, W16, A1_LOAD_L, 2, "a1out", "a1_first", "vss", "vss",
-    "M15 x 2 / 5: no systematic offset")
-mos(BIAS_PFET, "M17", x0 + 780, y0, 16, 1, 4, "a1out", "ib1", "vdd", "vdd", "20 uA, 2 x MB1: second pole")
-cap("C11", x0 + 1040, y0 + 100, CC1, "a1out", "a1_comp", "Miller, sets loop bandwidth")
-res("R11", x0 + 1040, y0 + 220, res_length(RZ1), "a1_comp", "a1_first", "zero into left half plane")
+# OP-AMPS
+def opamp(n, y0, inverting, output, bias, tail, load, stage, cc, rz):
+    """Two-stage Miller op-amp: LVT PMOS pair, NMOS mirror load, NMOS output stage."""
+    x0 = 300
+    prefix = "a%d_" % n
+    text(x0 - 40, y0 - 60, "A%d" % n, 0.3)
+    tail_w, tail_nf, tail_note = tail
+    load_w, load_l, load_nf, load_note = load
+    out_w, out_nf, out_note, source_w, source_nf, source_note = stage
+    mos(BIAS_PFET, "M%d1" % n, x0, y0, tail_w, 1, tail_nf, prefix + "tail", bias, "vdd", "vdd", tail_note)
+    mos("pfet_01v8_lvt", "M%d2" % n, x0 + 260, y0 + 110, 200, 1.5, 10, prefix + "mirror", inverting,
+        prefix + "tail", prefix + "tail", "300 um2: offset budget")
+    mos("pfet_01v8_lvt", "M%d3" % n, x0 + 520, y0 + 110, 200, 1.5, 10, prefix + "first", "vref_f",
+        prefix + "tail", prefix + "tail", "300 um2: offset budget")
+    mos("nfet_01v8", "M%d4" % n, x0 + 260, y0 + 220, load_w, load_l, load_nf, prefix + "mirror", prefix + "mirror",
+        "vss", "vss", load_note)
+    mos("nfet_01v8", "M%d5" % n, x0 + 520, y0 + 220, load_w, load_l, load_nf, prefix + "first", prefix + "mirror",
+        "vss", "vss", load_note)
+    mos("nfet_01v8", "M%d6" % n, x0 + 780, y0 + 220, out_w, load_l, out_nf, output, prefix + "first", "vss", "vss",
+        out_note)
+    mos(BIAS_PFET, "M%d7" % n, x0 + 780, y0, source_w, 1, source_nf, output, bias, "vdd", "vdd", source_note)
+    cap("C%d1" % n, x0 + 1040, y0 + 100, cc, output, prefix + "comp", "Miller, sets loop bandwidth")
+    res("R%d1" % n, x0 + 1040, y0 + 220, res_length(rz), prefix + "comp", prefix + "first",
+        "zero into left half plane")
 
-# A2
-x0, y0 = 300, -280
-text(x0 - 40, y0 - 60, "A2", 0.3)
-mos(BIAS_PFET, "M21", x0, y0, 4 * A2_TAIL_UNITS, 1, 2 * A2_TAIL_UNITS, "a2_tail", "ib2", "vdd", "vdd", "tail, %d x ib2" % A2_TAIL_UNITS)
-mos("pfet_01v8_lvt", "M22", x0 + 260, y0 + 110, 200, 1.5, 10, "a2_mirror", "vg2", "a2_tail", "a2_tail",
-    "300 um2: offset budget")
-mos("pfet_01v8_lvt", "M23", x0 + 520, y0 + 110, 200, 1.5, 10, "a2_first", "vref_f", "a2_tail", "a2_tail",
-    "300 um2: offset budget")
-mos("nfet_01v8", "M24", x0 + 260, y0 + 220, 5, A2_LOAD_L, 1, "a2_mirror", "a2_mirror", "vss", "vss",
-    "5 uA, long L: low gm for noise and offset")
-mos("nfet_01v8", "M25", x0 + 520, y0 + 220, 5, A2_LOAD_L, 1, "a2_first", "a2_mirror", "vss", "vss",
-    "5 uA, long L: low gm for noise and offset")
-mos("nfet_01v8", "M26", x0 + 780, y0 + 220, W26, A2_LOAD_L, max(1, round(W26 / 5)), "out", "a2_first", "vss", "vss",
-    "M25 density at 30 uA")
-mos(BIAS_PFET, "M27", x0 + 780, y0, 24, 1, 12, "out", "ib2", "vdd", "vdd", "30 uA: slews 35 mV/ns")
-cap("C21", x0 + 1040, y0 + 100, CC2, "out", "a2_comp", "Miller, sets loop bandwidth")
-res("R21", x0 + 1040, y0 + 220, res_length(RZ2), "a2_comp", "a2_first", "zero into left half plane")
+
+opamp(1, -640, "vg1", "a1out", "ib1",
+      (80, 20, "tail, 10 x ib1 = 100 uA"),
+      (25, A1_LOAD_L, 5, "50 uA, long L: low gm for noise and offset"),
+      (W16, 2, "M15 x 2 / 5: no systematic offset", 16, 4, "20 uA, 2 x MB1: second pole"),
+      CC1, RZ1)
+opamp(2, -280, "vg2", "out", "ib2",
+      (4 * A2_TAIL_UNITS, 2 * A2_TAIL_UNITS, "tail, %d x ib2" % A2_TAIL_UNITS),
+      (5, A2_LOAD_L, 1, "%g uA, long L: low gm for noise and offset" % (2.5 * A2_TAIL_UNITS)),
+      (W26, max(1, round(W26 / 5)), "M25 density at 30 uA", 24, 12, "30 uA: slews 35 mV/ns"),
+      CC2, RZ2)
 
 # SHAPING NETWORK
 x0, y0 = 300, 80
