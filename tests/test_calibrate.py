@@ -39,6 +39,12 @@ class Calibration(unittest.TestCase):
         self.assertEqual(code, 12)
         self.assertAlmostEqual(tp, 99.7, delta=1.0)
 
+    def test_first_code_past_target_kept(self):
+        # s(12) of 101 ns gives 100.6 ns, nearer than code 11 at 94.3 ns.
+        code, tp = calibrate("101n")
+        self.assertEqual(code, 12)
+        self.assertAlmostEqual(tp, 100.6, delta=1.0)
+
     def test_slow_shaper(self):
         # s(9) = 0.810 of 120 ns gives 98.2 ns, nearer than code 10 at 104.8 ns.
         code, tp = calibrate("120n")
