@@ -67,7 +67,8 @@ simulation. The last column names the test or run that covers it now, or says "n
        about 1.2% of pole-zero ratio.
      - Minor
      - vref from a 1/20 replica of the whole CSA amplifier in unity feedback; 2 mV budget.
-     - The undershoot bench prints v(in) - v(vg1), held to 2 mV by a goal; undershoot rows.
+     - The undershoot bench prints v(in) - v(vg1), held to 2 mV by the own row pz_match_at_ith;
+       undershoot rows.
    * - 8
      - A1 at 20 uA and an unfiltered vref add 190 to 250 e and 70 to 170 e.
      - Minor
@@ -93,7 +94,7 @@ simulation. The last column names the test or run that covers it now, or says "n
      - The comparator mirrors ith and sinks an equal copy out of vref, so no net current enters
        it.
      - The undershoot bench runs at ith = 4 uA and prints v(in) - v(vg1), held within 2 mV by
-       a goal.
+       the own row pz_match_at_ith (-0.16 mV at tt, within 0.19 mV at every corner).
    * - 12
      - The sequencer counts edges per burst, so a weak channel giving 2, 0, 1 and 1 edges in
        four windows totals 4 and passes.
