@@ -1,6 +1,6 @@
 tilpz CSA and vref replica loop gains
 .include ../spice/tilpz.spice
-.param cdet={cdet_pf * 1p} ileak=1n ith=1u qcal=0 tcal=1u qhit=0 thit=3u
+.param cdet={cdet_pf * 1p} ileak=1n ith=1u qcal=0 qhit=0 thit=3u
 .param b0=0 b1=0 b2=1 b3=1
 .param ac_csa_in=0 ac_csa_out=0 ac_rep_in=0 ac_rep_out=0
 vdd vdd 0 {vdd}

@@ -1,6 +1,6 @@
 tilpz bias start-up on a 10 us supply ramp
 .include ../spice/tilpz.spice
-.param cdet=10p ileak=1n ith=1u qcal=0 tcal=1u qhit=0 thit=3u
+.param cdet=10p ileak=1n ith=1u qcal=0 qhit=0 thit=3u
 .param b0=0 b1=0 b2=0 b3=0
 vdd vdd 0 pwl(0 0 10u {vdd})
 .include lib/fixture.sp

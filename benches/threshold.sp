@@ -1,6 +1,6 @@
 tilpz threshold offset in charge at the common ith
 .include ../spice/tilpz.spice
-.param cdet=10p ileak=1n ith=1u qcal=0 tcal=1u qhit=0 thit=3u
+.param cdet=10p ileak=1n ith=1u qcal=0 qhit=0 thit=3u
 .param b0=0 b1=0 b2=1 b3=1
 vdd vdd 0 {vdd}
 .include lib/fixture.sp

@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each note gives what was seen, its cause and the fix. They come from hand runs of single
-blocks and from the channel benches.
+blocks and from the channel benches, all on the schematic netlists; nothing is extracted yet.
 
 vref offset from single-finger replica devices
   The vref replica sat about 2 mV away from the CSA input, which alone used the whole
@@ -55,6 +55,14 @@ Baseline offset from the op-amp mirror loads
     The slower op-amps push calibration to shorter codes, which costs about 1% of
     collection.
 
+CSA load at the edge of saturation
+  The first bias left the CSA's load drain only 0.45 V below vdd at tt and 0.3 V at ss_cold,
+  against a saturation voltage of 0.42 V, so the PMOS side of the output had little output
+  resistance and the CSA's loop gain sagged. Cause: the pfet_01v8 cascode needs about 1.25 V
+  of gate drive, which pushed vcasp to within 0.1 V of ground. Fix: LVT cascodes in csa and
+  in the bias replica, and 150 kOhm in the vcasp leg, so the load drain sits about 0.7 V
+  below vdd at tt and 0.5 V at ss_cold (doc/dc_table.rst).
+
 Comparator ringing near the trip point
   With the input within about 10 mV of the reference, the comparator oscillated at about
   4 MHz at ss_cold and sf_cold. Cause: the gain stage's swing reached the bias gates through
@@ -65,6 +73,17 @@ Threshold search by DC sweep
   The first threshold bench found the trip point with a DC sweep of the reference. Near the
   trip each point needed gmin stepping, and a 30-sample run had not finished after 10
   minutes. Fix: a slow transient ramp of the reference, 12 mV/us, with the detector quiet.
+
+Threshold ramp counted the detector's hit
+  The first ramp of the threshold bench found hits starting 19 mV below the baseline. Cause:
+  the detector's gain-measurement hit at 2 us was still in the deck, and it fired the
+  comparator during the ramp. Fix: the ramp run turns the detector off with the same
+  parameter that turns the ramp on.
+
+Calibration state lost between runs
+  The calibration search lost its last two results. Cause: ngspice makes a new vector in the
+  current plot, and 'destroy all' removed the plot of each trial run. Fix: every vector of
+  the search is made before the first run, in the constant plot.
 
 Small hits lost beside a large one
   The channel bench's measurement missed the 2 fC hit of its sequence. Cause: a current

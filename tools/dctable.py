@@ -44,7 +44,7 @@ BUDGET = {"vgf": 0.1, "tail": 0.1, "a1out_min": 0.15, "out_margin": 0.2}
 
 BODY = """
 vdd vdd 0 {vdd}
-.param cdet=10p ileak=1n ith=1u qcal=0 tcal=1u qhit=0 thit=3u b0=0 b1=0 b2=1 b3=1
+.param cdet=10p ileak=1n ith=1u qcal=0 qhit=0 thit=3u b0=0 b1=0 b2=1 b3=1
 .include %(fixture)s
 idet det 0 pulse(0 2u 2u 1n 1n 9n 1)
 .control

@@ -15,7 +15,7 @@ CORNER = "tt"
 
 BODY = """
 vdd vdd 0 {vdd}
-.param cdet=10p ileak=1n ith=1u qcal=0 tcal=1u qhit=0 thit=3u b0=%(b0)d b1=%(b1)d b2=%(b2)d b3=%(b3)d
+.param cdet=10p ileak=1n ith=1u qcal=0 qhit=0 thit=3u b0=%(b0)d b1=%(b1)d b2=%(b2)d b3=%(b3)d
 .include %(fixture)s
 idet det 0 pulse(0 0.4u 2u 1n 1n 9n 1)
 .control

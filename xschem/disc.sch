@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 2200 -930 2 0 {name=l71 lab=thr}
 C {devices/lab_pin.sym} 2200 -870 2 0 {name=l72 lab=vref}
 C {devices/lab_pin.sym} 2180 -900 0 0 {name=l73 lab=vss}
 T {Rth 25 kOhm, 1 uA gives 25 mV} 2225 -895 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 -1050 0 0 {name=R2 W=1 L=183.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2200 -1050 0 0 {name=R2 W=1 L=183 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2200 -1080 2 0 {name=l74 lab=inp}
 C {devices/lab_pin.sym} 2200 -1020 2 0 {name=l75 lab=inpf}
 C {devices/lab_pin.sym} 2180 -1050 0 0 {name=l76 lab=vss}

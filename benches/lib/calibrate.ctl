@@ -1,6 +1,6 @@
 * PEAKING-TIME CALIBRATION
 * Binary search for the first code that peaks at or after 100 ns, then keep it or the code
-* below, whichever is nearer. Each trial injects qcal at tcal through the injector, as a
+* below, whichever is nearer. Each trial injects 4 fC at 1 us through the injector, as a
 * tester does with the detector connected. Every vector is made before the first run, so
 * that it lives in the constant plot and outlasts 'destroy all'.
 let cal_target = 100n

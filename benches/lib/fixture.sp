@@ -9,8 +9,9 @@ vsense in det 0
 
 * INJECTION
 * A falling step of tp_hi with inj_sel low puts -Cinj dV onto in, as electrons would. The
-* first step is the calibration's, the second a bench's own hit.
-vtphi tphi_src 0 pwl(0 0.5 {tcal} 0.5 {tcal + 2n} {0.5 - qcal / 100f}
+* first step is the calibration's, centred at 1.001 us, where calibrate.ctl measures from;
+* the second is a bench's own hit.
+vtphi tphi_src 0 pwl(0 0.5 1u 0.5 1.002u {0.5 - qcal / 100f}
 + {thit} {0.5 - qcal / 100f} {thit + 2n} {0.5 - (qcal + qhit) / 100f})
 rtphi tphi_src tp_hi 50
 vtplo tplo_src 0 0.4

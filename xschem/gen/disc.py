@@ -7,7 +7,7 @@ LOAD_KIND, LOAD_W, LOAD_L, LOAD_NF = "nl", 9, 1, 3
 CS_W, CS_NF = 12, 4
 TH_NW, TH_NL, TH_PW, TH_PL = 8, 16, 32, 8
 RTH_L = 75.3
-INPUT_R_L = float(os.environ.get("INPUT_R_L", 183))  # 60 kOhm
+INPUT_R_L = 183  # 60 kOhm
 BIAS_UNIT, BIAS_L = 20, 1
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "disc.sch")

@@ -10,17 +10,16 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path
 R_FIXED = 380.3
 R_PER_UM = 324.8
 MIM_CA = 2e-15          # F/um2, sides grow by 0.15 um
-CC1 = float(os.environ.get("CC1", 0.35e-12))
-RZ1 = float(os.environ.get("RZ1", 10000.0))
-CC2 = float(os.environ.get("CC2", 0.45e-12))
-RZ2 = float(os.environ.get("RZ2", 20000.0))
-W16 = float(os.environ.get("W16", 10))
-A1_LOAD_L = float(os.environ.get("A1_LOAD_L", 2))
-A2_LOAD_L = float(os.environ.get("A2_LOAD_L", 4))
-A2_TAIL_UNITS = int(os.environ.get("A2_TAIL_UNITS", 4))
+CC1 = 0.35e-12
+RZ1 = 10000.0
+CC2 = 0.45e-12
+RZ2 = 20000.0
+W16 = 10
+A1_LOAD_L = 2
+A2_LOAD_L = 4
+A2_TAIL_UNITS = 4
 W26 = 5 * 30 / (2.5 * A2_TAIL_UNITS)  # M25 density at 30 uA
-LN = float(os.environ.get("LN", 0.5))
-BIAS_PFET = os.environ.get("BIAS_PFET", "pfet_01v8_lvt")
+BIAS_PFET = "pfet_01v8_lvt"
 
 # switch on-resistance at tt, subtracted from every tap
 RON_SH = 359.0
