@@ -2,8 +2,8 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-LEAVES := csa fbres pz shaper disc bias inj
-CELLS := core shaper disc bias inj
+LEAVES := csa fbres pz shaper disc tbuf bias inj
+CELLS := core shaper disc tbuf bias inj
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold
 

@@ -19,7 +19,7 @@ CORNERS = {
     "sf_hot": ("sf", 1.62, 70, "high"),
 }
 
-CELLS = ["core", "shaper", "disc", "bias", "inj"]
+CELLS = ["core", "shaper", "disc", "tbuf", "bias", "inj"]
 
 
 def header(corner):

@@ -10,8 +10,8 @@ C {devices/iopin.sym} 40 -450 0 0 {name=p2 lab=vg1}
 C {devices/ipin.sym} 40 -420 0 0 {name=p3 lab=vgf}
 C {devices/iopin.sym} 40 -390 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} 40 -360 0 0 {name=p5 lab=vss}
-T {SIX COPIES OF MF} 240 -520 0 0 0.3 0.3 {}
-T {Same gate, same n-well, and vg1 held at the CSA input level, so they carry six times Mf's current.} 240 -490 0 0 0.2 0.2 {}
+T {THREE COPIES OF MF} 240 -520 0 0 0.3 0.3 {}
+T {Same gate, same n-well, and vg1 held at the CSA input level, so they carry three times Mf's current.} 240 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -400 0 0 {name=M1 W=75 L=2.5 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -430 2 0 {name=l1 lab=out}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l2 lab=vgf}
@@ -28,22 +28,7 @@ C {devices/lab_pin.sym} 800 -430 2 0 {name=l9 lab=out}
 C {devices/lab_pin.sym} 760 -400 0 0 {name=l10 lab=vgf}
 C {devices/lab_pin.sym} 800 -370 2 0 {name=l11 lab=vg1}
 C {devices/lab_pin.sym} 800 -400 2 0 {name=l12 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 -400 0 0 {name=M4 W=75 L=2.5 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1040 -430 2 0 {name=l13 lab=out}
-C {devices/lab_pin.sym} 1000 -400 0 0 {name=l14 lab=vgf}
-C {devices/lab_pin.sym} 1040 -370 2 0 {name=l15 lab=vg1}
-C {devices/lab_pin.sym} 1040 -400 2 0 {name=l16 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -400 0 0 {name=M5 W=75 L=2.5 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1280 -430 2 0 {name=l17 lab=out}
-C {devices/lab_pin.sym} 1240 -400 0 0 {name=l18 lab=vgf}
-C {devices/lab_pin.sym} 1280 -370 2 0 {name=l19 lab=vg1}
-C {devices/lab_pin.sym} 1280 -400 2 0 {name=l20 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -400 0 0 {name=M6 W=75 L=2.5 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -430 2 0 {name=l21 lab=out}
-C {devices/lab_pin.sym} 1480 -400 0 0 {name=l22 lab=vgf}
-C {devices/lab_pin.sym} 1520 -370 2 0 {name=l23 lab=vg1}
-C {devices/lab_pin.sym} 1520 -400 2 0 {name=l24 lab=out}
-T {SIX COPIES OF CF} 240 -330 0 0 0.3 0.3 {}
+T {THREE COPIES OF CF} 240 -330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -250 0 0 {name=C1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -280 2 0 {name=l25 lab=vg1}
 C {devices/lab_pin.sym} 300 -220 2 0 {name=l26 lab=out}
@@ -54,15 +39,6 @@ C {devices/lab_pin.sym} 540 -220 2 0 {name=l28 lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -250 0 0 {name=C3 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 -280 2 0 {name=l29 lab=vg1}
 C {devices/lab_pin.sym} 780 -220 2 0 {name=l30 lab=out}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 -250 0 0 {name=C4 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -280 2 0 {name=l31 lab=vg1}
-C {devices/lab_pin.sym} 1020 -220 2 0 {name=l32 lab=out}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -250 0 0 {name=C5 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -280 2 0 {name=l33 lab=vg1}
-C {devices/lab_pin.sym} 1260 -220 2 0 {name=l34 lab=out}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -250 0 0 {name=C6 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 -280 2 0 {name=l35 lab=vg1}
-C {devices/lab_pin.sym} 1500 -220 2 0 {name=l36 lab=out}
 T {DUMMIES} 240 -180 0 0 0.3 0.3 {}
 T {Row ends and the two spare cells of the 3 x 3 capacitor array.} 240 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -80 0 0 {name=M7 W=75 L=2.5 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}

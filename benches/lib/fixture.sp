@@ -1,5 +1,5 @@
 * CHANNEL
-xdut vdd 0 in tp_hi tp_lo sel ith c3 c2 c1 c0 hit out tilpz
+xdut vdd 0 in tp_hi tp_lo sel ith c3 c2 c1 c0 hit out tout ten tilpz
 
 * DETECTOR
 * The strip collects electrons, so its current leaves the input node.
@@ -32,3 +32,9 @@ rc3 c3_src c3 1k
 * THRESHOLD AND LOADS
 iith vdd ith {ith}
 chit hit 0 5f
+
+* TEST BUFFER
+* A tester's 10 pF probe on tout; ten is held low unless a bench raises it.
+cprobe tout 0 10p
+vten ten_src 0 0
+rten ten_src ten 1k
