@@ -12,7 +12,7 @@ idet det 0 pwl(0 0 2u 0 2.001u 0.4u 2.01u 0.4u 2.011u 0
 
 .control
 set num_threads=1
-save v(out) v(hit) i(vsense) v(xdut.xdisc.thr) v(xdut.vref)
+save v(out) v(tout) v(hit) i(vsense) v(xdut.xdisc.thr) v(xdut.vref)
 .include lib/calibrate.ctl
 
 * THRESHOLD AT 1 fC

@@ -13,7 +13,7 @@ idet det 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(tp_hi)
+save v(out) v(tout) v(tp_hi)
 .include lib/calibrate.ctl
 
 tran 0.5n 5u 0 2n

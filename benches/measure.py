@@ -315,3 +315,23 @@ def contributors(values, prefix="onoise_total"):
         if children:
             devices.append((name[len(prefix) + 1:], values[name]))
     return sorted(devices, key=lambda item: -item[1])
+
+
+
+def decay_time_constant(time, values, t_from, t_to, final):
+    """Time constant of an exponential decay towards final.
+
+    Least-squares fit of ln(values - final) over [t_from, t_to].
+    """
+    indices = _window(time, t_from, t_to)
+    excess = [values[i] - final for i in indices]
+    if min(excess) <= 0:
+        raise MeasureError("the signal is not above its final value over the whole fit window")
+    xs = [time[i] for i in indices]
+    ys = [math.log(value) for value in excess]
+    count = len(xs)
+    mean_x, mean_y = sum(xs) / count, sum(ys) / count
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
+    if slope >= 0:
+        raise MeasureError("the signal does not decay over the fit window")
+    return -1.0 / slope

@@ -16,7 +16,7 @@ eshot shot_ref 0 in 0 1
 
 .control
 set num_threads=1
-save v(out) i(vsense)
+save v(out) v(tout) i(vsense)
 .include lib/calibrate.ctl
 
 tran 0.5n 3u 0 2n

@@ -10,12 +10,20 @@ idet det 0 pulse(0 0.4u 2u 1n 1n 9n 1)
 
 .control
 set num_threads=1
-save v(out) i(vsense)
-.include lib/calibrate.ctl
-
-tran 0.2n 3u 0 1n
+save v(out) v(tout) i(vsense)
 set wr_singlescale
 set wr_vecnames
+
+* CALIBRATED THROUGH THE TEST BUFFER
+.include lib/calibrate.ctl
+tran 0.2n 3u 0 1n
 wrdata peaking.txt v(out) i(vsense)
+destroy all
+
+* CALIBRATED ON OUT
+set cal_on_out
+.include lib/calibrate.ctl
+tran 0.2n 3u 0 1n
+wrdata peaking_out.txt v(out) i(vsense)
 .endc
 .end

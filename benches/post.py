@@ -48,8 +48,12 @@ def undershoot(run):
 
 def peaking(run):
     _, _, t_hit, charge, t_peak, height = single_hit(run, "peaking.txt")
-    emit("tp_ns", (t_peak - t_hit) * 1e9)
+    tp = (t_peak - t_hit) * 1e9
+    emit("tp_ns", tp)
     emit("gain_mv_fc", height * 1e3 / charge)
+    _, _, t_hit, _, t_peak, _ = single_hit(run, "peaking_out.txt")
+    emit("tp_out_cal_ns", (t_peak - t_hit) * 1e9)
+    emit("cal_shift_ns", tp - (t_peak - t_hit) * 1e9)
 
 
 def collection(run):
@@ -86,25 +90,42 @@ def power(run):
     emit("power_mw", measure.mean(time, supply, time[-1] - 5e-6, time[-1]) * 1e3)
 
 
-def channel(run):
-    table = measure.read_table(os.path.join(run, "channel.txt"))
+def hit_sequence(path):
+    """Gains and comparator errors of the 4, 2 and 20 fC sequence in one table."""
+    table = measure.read_table(path)
     time, out, hit = column(table, "time"), column(table, "v(out)"), column(table, "v(hit)")
     hits = detector_hits(table)
     if len(hits) != 3:
-        raise MeasureError("expected three detector hits, found %d" % len(hits))
+        raise MeasureError("%s: expected three detector hits, found %d" % (os.path.basename(path), len(hits)))
     gains = {}
     for t_hit, charge in hits:
         _, _, height = measure.pulse_height(time, out, t_hit)
         gains[charge] = height * 1e3 / charge
-        emit("gain_%.0ffc_mv_fc" % charge, gains[charge])
     supply = max(hit)
     edges = measure.edges(time, hit, 0.5 * supply, rising=True)
     windows = [(t_hit, t_hit + 1e-6) for t_hit, _ in hits]
     missed, false = measure.hit_errors(edges, windows)
+    return gains, missed, false
+
+
+def channel(run):
+    gains, missed, false = hit_sequence(os.path.join(run, "channel.txt"))
+    for charge in gains:
+        emit("gain_%.0ffc_mv_fc" % charge, gains[charge])
     emit("gain_mv_fc", gains[min(gains, key=lambda charge: abs(charge - 4))])
     emit("missed", missed)
     emit("false_hits", false)
     emit("errors", missed + false)
+
+
+def channel_temp(run):
+    total = 0
+    for name in ("cold", "hot"):
+        _, missed, false = hit_sequence(os.path.join(run, "channel_%s.txt" % name))
+        emit("missed_%s" % name, missed)
+        emit("false_hits_%s" % name, false)
+        total += missed + false
+    emit("errors", total)
 
 
 def threshold(run):
@@ -159,6 +180,29 @@ def startup(run):
     emit("time_us", delay * 1e6)
 
 
+def decay(run):
+    table = measure.read_table(os.path.join(run, "decay.txt"))
+    time, out = column(table, "time"), column(table, "v(csa_out)")
+    hits = detector_hits(table)
+    if len(hits) != 1:
+        raise MeasureError("decay.txt: expected one detector hit, found %d" % len(hits))
+    t_hit, _ = hits[0]
+    base = measure.mean(time, out, t_hit - 1e-6, t_hit - 20e-9)
+    _, _, height = measure.pulse_height(time, out, t_hit, before=1e-6)
+    emit("step_mv", height * 1e3)
+
+    # Fit from 0.5 us after the hit until the excess falls to a tenth, at most 8 us, so
+    # that a fast decay is not fitted in the simulator's noise floor.
+    start = t_hit + 0.5e-6
+    first = next(i for i, t in enumerate(time) if t >= start)
+    stop = t_hit + 8e-6
+    for t, value in zip(time[first:], out[first:]):
+        if value - base < 0.1 * (out[first] - base):
+            stop = min(stop, t)
+            break
+    emit("tau_us", measure.decay_time_constant(time, out, start, stop, base) * 1e6)
+
+
 BENCHES = {
     "undershoot": undershoot,
     "peaking": peaking,
@@ -170,6 +214,8 @@ BENCHES = {
     "csa_loop": csa_loop,
     "shaper_loop": shaper_loop,
     "startup": startup,
+    "channel_temp": channel_temp,
+    "decay": decay,
 }
 
 

@@ -10,6 +10,8 @@ idet det 0 pulse(0 2u 2u 1n 1n 9n 1)
 
 .control
 set num_threads=1
+save v(out) v(tout) i(vsense)
+.include lib/calibrate.ctl
 
 * Pole-zero match at the highest threshold current
 op

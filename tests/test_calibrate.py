@@ -10,7 +10,7 @@ CASE = os.path.join(HERE, "cases", "calibrate_crrc.sp")
 FRAGMENT = os.path.join(HERE, "..", "benches", "lib", "calibrate.ctl")
 
 
-def calibrate(base):
+def calibrate(base, on_out=False):
     """Run the calibration search on the ideal CR-RC case with RC products of base * s(code)."""
     folder = tempfile.mkdtemp(prefix="tilpz_cal_")
     try:
@@ -18,6 +18,8 @@ def calibrate(base):
             text = handle.read()
         text = text.replace("base=100n", "base=%s" % base)
         text = text.replace("../../benches/lib/calibrate.ctl", os.path.abspath(FRAGMENT))
+        if on_out:
+            text = text.replace(".include", "set cal_on_out\n.include", 1)
         deck = os.path.join(folder, "case.sp")
         with open(deck, "w") as handle:
             handle.write(text)
@@ -48,6 +50,12 @@ class Calibration(unittest.TestCase):
     def test_slow_shaper(self):
         # s(9) = 0.810 of 120 ns gives 98.2 ns, nearer than code 10 at 104.8 ns.
         code, tp = calibrate("120n")
+        self.assertEqual(code, 9)
+        self.assertAlmostEqual(tp, 98.2, delta=1.0)
+
+    def test_calibration_on_out(self):
+        # The case's tout follows out only while ten is raised, which cal_on_out skips.
+        code, tp = calibrate("120n", on_out=True)
         self.assertEqual(code, 9)
         self.assertAlmostEqual(tp, 98.2, delta=1.0)
 

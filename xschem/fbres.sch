@@ -14,7 +14,7 @@ C {devices/iopin.sym} 40 -330 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} 40 -300 0 0 {name=p7 lab=vss}
 T {FEEDBACK} 240 -520 0 0 0.3 0.3 {}
 T {Mf's n-well is on out, so its current grows exponentially with the output after a hit.} 240 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -400 0 0 {name=M1 W=75 L=2.5 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -400 0 0 {name=M1 W=75 L=2.5 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -430 2 0 {name=l1 lab=out}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l2 lab=vgf}
 C {devices/lab_pin.sym} 320 -370 2 0 {name=l3 lab=in}
@@ -22,24 +22,24 @@ C {devices/lab_pin.sym} 320 -400 2 0 {name=l4 lab=out}
 T {Mf, W/L 30 and 188 um2: weak inversion, 3 % unit mismatch} 345 -395 0 0 0.2 0.2 {}
 T {REPLICA} 640 -520 0 0 0.3 0.3 {}
 T {Mr sits at vref like Mf, so vgf sets Mf near 10 Mohm at zero bias.} 640 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -400 0 0 {name=M2 W=150 L=2.5 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -400 0 0 {name=M2 W=150 L=2.5 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -430 2 0 {name=l5 lab=vref}
 C {devices/lab_pin.sym} 680 -400 0 0 {name=l6 lab=vgf}
 C {devices/lab_pin.sym} 720 -370 2 0 {name=l7 lab=vgf}
 C {devices/lab_pin.sym} 720 -400 2 0 {name=l8 lab=vref}
-T {Mr, two Mf units at 2.5 nA each} 745 -395 0 0 0.2 0.2 {}
+T {Mr, two Mf units at 3.3 nA each} 745 -395 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -260 0 0 {name=M4 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -290 2 0 {name=l9 lab=vgf}
 C {devices/lab_pin.sym} 680 -260 0 0 {name=l10 lab=ib_fb}
 C {devices/lab_pin.sym} 720 -230 2 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 720 -260 2 0 {name=l12 lab=vss}
-T {1 of 21 units: 5 nA} 745 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -260 0 0 {name=M3 W=20 L=4 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
+T {one unit: 6.7 nA, decay near 5 us} 745 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -260 0 0 {name=M3 W=15 L=4 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -290 2 0 {name=l13 lab=ib_fb}
 C {devices/lab_pin.sym} 980 -260 0 0 {name=l14 lab=ib_fb}
 C {devices/lab_pin.sym} 1020 -230 2 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1020 -260 2 0 {name=l16 lab=vss}
-T {20 units take ib_fb, 100 nA} 1045 -255 0 0 0.2 0.2 {}
+T {15 units take ib_fb, 100 nA} 1045 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -400 0 0 {name=C1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -430 2 0 {name=l17 lab=vgf}
 C {devices/lab_pin.sym} 1000 -370 2 0 {name=l18 lab=out}

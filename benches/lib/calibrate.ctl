@@ -1,8 +1,16 @@
 * PEAKING-TIME CALIBRATION
 * Binary search for the first code that peaks at or after 100 ns, then keep it or the code
-* below, whichever is nearer. Each trial injects 4 fC at 1 us through the injector, as a
-* tester does with the detector connected. Every vector is made before the first run, so
-* that it lives in the constant plot and outlasts 'destroy all'.
+* below, whichever is nearer. Each trial injects 4 fC at 1 us through the injector and reads
+* the pulse on tout with the test buffer on and its 10 pF probe attached, as a tester does
+* with the detector connected. A deck that sets cal_on_out reads out itself instead. Every
+* vector is made before the first run, so that it lives in the constant plot and outlasts
+* 'destroy all'.
+set cal_node = tout
+alterparam ten_on = 1
+if $?cal_on_out
+  set cal_node = out
+  alterparam ten_on = 0
+end
 let cal_target = 100n
 let cal_low = 0
 let cal_high = 15
@@ -32,7 +40,7 @@ while cal_step < 6
   alterparam qcal = 4f
   reset
   tran 0.5n 1.4u
-  meas tran cal_peak max_at v(out) from=1u to=1.4u
+  meas tran cal_peak max_at v($cal_node) from=1u to=1.4u
   let cal_tp = cal_peak - 1.001u
   if cal_step < 4
     if cal_tp < cal_target
@@ -67,5 +75,6 @@ alterparam b1 = $&cal_b1
 alterparam b2 = $&cal_b2
 alterparam b3 = $&cal_b3
 alterparam qcal = 0
+alterparam ten_on = 0
 reset
 print code tp_cal_ns

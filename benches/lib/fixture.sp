@@ -34,7 +34,8 @@ iith vdd ith {ith}
 chit hit 0 5f
 
 * TEST BUFFER
-* A tester's 10 pF probe on tout; ten is held low unless a bench raises it.
+* A tester's 10 pF probe on tout. ten is low unless a bench raises ten_on.
+.param ten_on=0
 cprobe tout 0 10p
-vten ten_src 0 0
+vten ten_src 0 {ten_on * vdd}
 rten ten_src ten 1k
