@@ -17,19 +17,19 @@ C {devices/iopin.sym} 40 -440 0 0 {name=p9 lab=vss}
 T {MAIN AMPLIFIER} 240 -720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -620 0 0 {name=M4 W=200 L=4 nf=40 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -650 2 0 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} 280 -620 0 0 {name=l2 lab=vbpf}
+C {devices/lab_pin.sym} 280 -620 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 320 -590 2 0 {name=l3 lab=ptop}
 C {devices/lab_pin.sym} 320 -620 2 0 {name=l4 lab=vdd}
 T {load, 40 bias units: L 4 um for low gm and noise} 345 -615 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -520 0 0 {name=M3 W=200 L=0.5 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -550 2 0 {name=l5 lab=ptop}
-C {devices/lab_pin.sym} 280 -520 0 0 {name=l6 lab=vcaspf}
+C {devices/lab_pin.sym} 280 -520 0 0 {name=l6 lab=vcasp}
 C {devices/lab_pin.sym} 320 -490 2 0 {name=l7 lab=out}
 C {devices/lab_pin.sym} 320 -520 2 0 {name=l8 lab=vdd}
 T {LVT cascode, 40 units: load drain 0.7 V below vdd} 345 -515 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -420 0 0 {name=M2 W=200 L=0.5 nf=40 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -450 2 0 {name=l9 lab=out}
-C {devices/lab_pin.sym} 280 -420 0 0 {name=l10 lab=vcasnf}
+C {devices/lab_pin.sym} 280 -420 0 0 {name=l10 lab=vcasn}
 C {devices/lab_pin.sym} 320 -390 2 0 {name=l11 lab=casc}
 C {devices/lab_pin.sym} 320 -420 2 0 {name=l12 lab=vss}
 T {cascode, 40 units, wide for 0.25 V Vds} 345 -415 0 0 0.2 0.2 {}
@@ -43,81 +43,40 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -470 0 0 {name=C1 model=cap_mim_m3_1 W=15.
 C {devices/lab_pin.sym} 560 -500 2 0 {name=l17 lab=in}
 C {devices/lab_pin.sym} 560 -440 2 0 {name=l18 lab=out}
 T {Cf 0.5 pF, the unit of the PZ array} 605 -465 0 0 0.2 0.2 {}
-T {VBP FILTER} 760 -720 0 0 0.3 0.3 {}
-T {The load would copy the bias diode's noise 40 times over, so its gate is filtered near 5 kHz.} 760 -690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -620 0 0 {name=M5 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -650 2 0 {name=l19 lab=vbp}
-C {devices/lab_pin.sym} 780 -620 0 0 {name=l20 lab=vdd}
-C {devices/lab_pin.sym} 820 -590 2 0 {name=l21 lab=vbpa}
-C {devices/lab_pin.sym} 820 -620 2 0 {name=l22 lab=vss}
-T {triode, 0.3 Mohm: W 0.42 has no valid ss bin at L 20} 845 -615 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -520 0 0 {name=M6 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -550 2 0 {name=l23 lab=vbpa}
-C {devices/lab_pin.sym} 780 -520 0 0 {name=l24 lab=vdd}
-C {devices/lab_pin.sym} 820 -490 2 0 {name=l25 lab=vbpb}
-C {devices/lab_pin.sym} 820 -520 2 0 {name=l26 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -420 0 0 {name=M7 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -450 2 0 {name=l27 lab=vbpb}
-C {devices/lab_pin.sym} 780 -420 0 0 {name=l28 lab=vdd}
-C {devices/lab_pin.sym} 820 -390 2 0 {name=l29 lab=vbpc}
-C {devices/lab_pin.sym} 820 -420 2 0 {name=l30 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -320 0 0 {name=M8 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -350 2 0 {name=l31 lab=vbpc}
-C {devices/lab_pin.sym} 780 -320 0 0 {name=l32 lab=vdd}
-C {devices/lab_pin.sym} 820 -290 2 0 {name=l33 lab=vbpd}
-C {devices/lab_pin.sym} 820 -320 2 0 {name=l34 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -620 0 0 {name=M9 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -650 2 0 {name=l35 lab=vbpd}
-C {devices/lab_pin.sym} 980 -620 0 0 {name=l36 lab=vdd}
-C {devices/lab_pin.sym} 1020 -590 2 0 {name=l37 lab=vbpe}
-C {devices/lab_pin.sym} 1020 -620 2 0 {name=l38 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -520 0 0 {name=M10 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -550 2 0 {name=l39 lab=vbpe}
-C {devices/lab_pin.sym} 980 -520 0 0 {name=l40 lab=vdd}
-C {devices/lab_pin.sym} 1020 -490 2 0 {name=l41 lab=vbpg}
-C {devices/lab_pin.sym} 1020 -520 2 0 {name=l42 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -420 0 0 {name=M11 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -450 2 0 {name=l43 lab=vbpg}
-C {devices/lab_pin.sym} 980 -420 0 0 {name=l44 lab=vdd}
-C {devices/lab_pin.sym} 1020 -390 2 0 {name=l45 lab=vbph}
-C {devices/lab_pin.sym} 1020 -420 2 0 {name=l46 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -320 0 0 {name=M12 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -350 2 0 {name=l47 lab=vbph}
-C {devices/lab_pin.sym} 980 -320 0 0 {name=l48 lab=vdd}
-C {devices/lab_pin.sym} 1020 -290 2 0 {name=l49 lab=vbpf}
-C {devices/lab_pin.sym} 1020 -320 2 0 {name=l50 lab=vss}
+T {VBP FILTER CAPACITORS} 760 -720 0 0 0.3 0.3 {}
+T {The load would copy the bias diode's noise 40 times over, so its gate is filtered near 5 kHz. The series resistance is in the bias block. The capacitors stay here, on this block's own vdd, so that supply noise reaches the load's gate and source alike.} 760 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1250 -620 0 0 {name=M13 W=20 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1270 -650 2 0 {name=l51 lab=vdd}
-C {devices/lab_pin.sym} 1230 -620 0 0 {name=l52 lab=vbpf}
+C {devices/lab_pin.sym} 1230 -620 0 0 {name=l52 lab=vbp}
 C {devices/lab_pin.sym} 1270 -590 2 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 1270 -620 2 0 {name=l54 lab=vdd}
 T {gate cap to vdd, 3.4 pF} 1295 -615 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1250 -520 0 0 {name=M14 W=20 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1270 -550 2 0 {name=l55 lab=vdd}
-C {devices/lab_pin.sym} 1230 -520 0 0 {name=l56 lab=vbpf}
+C {devices/lab_pin.sym} 1230 -520 0 0 {name=l56 lab=vbp}
 C {devices/lab_pin.sym} 1270 -490 2 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 1270 -520 2 0 {name=l58 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1250 -420 0 0 {name=M15 W=20 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1270 -450 2 0 {name=l59 lab=vdd}
-C {devices/lab_pin.sym} 1230 -420 0 0 {name=l60 lab=vbpf}
+C {devices/lab_pin.sym} 1230 -420 0 0 {name=l60 lab=vbp}
 C {devices/lab_pin.sym} 1270 -390 2 0 {name=l61 lab=vdd}
 C {devices/lab_pin.sym} 1270 -420 2 0 {name=l62 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1250 -320 0 0 {name=M16 W=20 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1270 -350 2 0 {name=l63 lab=vdd}
-C {devices/lab_pin.sym} 1230 -320 0 0 {name=l64 lab=vbpf}
+C {devices/lab_pin.sym} 1230 -320 0 0 {name=l64 lab=vbp}
 C {devices/lab_pin.sym} 1270 -290 2 0 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 1270 -320 2 0 {name=l66 lab=vdd}
 T {VREF REPLICA} 1500 -720 0 0 0.3 0.3 {}
 T {One twentieth of the amplifier in unity feedback, so vref is the input's DC level at the same drain voltage.} 1500 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -560 0 0 {name=M19 W=10 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -590 2 0 {name=l67 lab=ib_ref}
-C {devices/lab_pin.sym} 1540 -560 0 0 {name=l68 lab=vcaspf}
+C {devices/lab_pin.sym} 1540 -560 0 0 {name=l68 lab=vcasp}
 C {devices/lab_pin.sym} 1580 -530 2 0 {name=l69 lab=vref}
 C {devices/lab_pin.sym} 1580 -560 2 0 {name=l70 lab=vdd}
 T {cascode, 2 units} 1605 -555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 -440 0 0 {name=M18 W=10 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -470 2 0 {name=l71 lab=vref}
-C {devices/lab_pin.sym} 1540 -440 0 0 {name=l72 lab=vcasnf}
+C {devices/lab_pin.sym} 1540 -440 0 0 {name=l72 lab=vcasn}
 C {devices/lab_pin.sym} 1580 -410 2 0 {name=l73 lab=cascr}
 C {devices/lab_pin.sym} 1580 -440 2 0 {name=l74 lab=vss}
 T {cascode, 2 units} 1605 -435 0 0 0.2 0.2 {}
@@ -131,109 +90,27 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 -440 0 0 {name=C2 model=cap_mim_m3_1 W=22
 C {devices/lab_pin.sym} 1840 -470 2 0 {name=l79 lab=vref}
 C {devices/lab_pin.sym} 1840 -410 2 0 {name=l80 lab=vss}
 T {1 pF, replica load} 1885 -435 0 0 0.2 0.2 {}
-T {CASCODE BIAS FILTERS} 2100 -720 0 0 0.3 0.3 {}
+T {CASCODE BIAS FILTER CAPACITORS} 2100 -720 0 0 0.3 0.3 {}
 T {Noise on the cascode gates reaches the output through the short-L input device and the load, so both gates are filtered too.} 2100 -690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2140 -620 0 0 {name=M20 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2160 -650 2 0 {name=l201 lab=vcasn}
-C {devices/lab_pin.sym} 2120 -620 0 0 {name=l202 lab=vdd}
-C {devices/lab_pin.sym} 2160 -590 2 0 {name=l203 lab=vcasn_1}
-C {devices/lab_pin.sym} 2160 -620 2 0 {name=l204 lab=vss}
-T {triode, 0.1-0.3 Mohm} 2185 -615 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2140 -520 0 0 {name=M21 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2160 -550 2 0 {name=l205 lab=vcasn_1}
-C {devices/lab_pin.sym} 2120 -520 0 0 {name=l206 lab=vdd}
-C {devices/lab_pin.sym} 2160 -490 2 0 {name=l207 lab=vcasn_2}
-C {devices/lab_pin.sym} 2160 -520 2 0 {name=l208 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2140 -420 0 0 {name=M22 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2160 -450 2 0 {name=l209 lab=vcasn_2}
-C {devices/lab_pin.sym} 2120 -420 0 0 {name=l210 lab=vdd}
-C {devices/lab_pin.sym} 2160 -390 2 0 {name=l211 lab=vcasn_3}
-C {devices/lab_pin.sym} 2160 -420 2 0 {name=l212 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2140 -320 0 0 {name=M23 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2160 -350 2 0 {name=l213 lab=vcasn_3}
-C {devices/lab_pin.sym} 2120 -320 0 0 {name=l214 lab=vdd}
-C {devices/lab_pin.sym} 2160 -290 2 0 {name=l215 lab=vcasn_4}
-C {devices/lab_pin.sym} 2160 -320 2 0 {name=l216 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 -620 0 0 {name=M24 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2360 -650 2 0 {name=l217 lab=vcasn_4}
-C {devices/lab_pin.sym} 2320 -620 0 0 {name=l218 lab=vdd}
-C {devices/lab_pin.sym} 2360 -590 2 0 {name=l219 lab=vcasn_5}
-C {devices/lab_pin.sym} 2360 -620 2 0 {name=l220 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 -520 0 0 {name=M25 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2360 -550 2 0 {name=l221 lab=vcasn_5}
-C {devices/lab_pin.sym} 2320 -520 0 0 {name=l222 lab=vdd}
-C {devices/lab_pin.sym} 2360 -490 2 0 {name=l223 lab=vcasn_6}
-C {devices/lab_pin.sym} 2360 -520 2 0 {name=l224 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 -420 0 0 {name=M26 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2360 -450 2 0 {name=l225 lab=vcasn_6}
-C {devices/lab_pin.sym} 2320 -420 0 0 {name=l226 lab=vdd}
-C {devices/lab_pin.sym} 2360 -390 2 0 {name=l227 lab=vcasn_7}
-C {devices/lab_pin.sym} 2360 -420 2 0 {name=l228 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 -320 0 0 {name=M27 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2360 -350 2 0 {name=l229 lab=vcasn_7}
-C {devices/lab_pin.sym} 2320 -320 0 0 {name=l230 lab=vdd}
-C {devices/lab_pin.sym} 2360 -290 2 0 {name=l231 lab=vcasnf}
-C {devices/lab_pin.sym} 2360 -320 2 0 {name=l232 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2540 -620 0 0 {name=M28 W=20 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2560 -650 2 0 {name=l233 lab=vss}
-C {devices/lab_pin.sym} 2520 -620 0 0 {name=l234 lab=vcasnf}
+C {devices/lab_pin.sym} 2520 -620 0 0 {name=l234 lab=vcasn}
 C {devices/lab_pin.sym} 2560 -590 2 0 {name=l235 lab=vss}
 C {devices/lab_pin.sym} 2560 -620 2 0 {name=l236 lab=vss}
 T {gate cap to vss, 3.4 pF} 2585 -615 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2540 -520 0 0 {name=M29 W=20 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2560 -550 2 0 {name=l237 lab=vss}
-C {devices/lab_pin.sym} 2520 -520 0 0 {name=l238 lab=vcasnf}
+C {devices/lab_pin.sym} 2520 -520 0 0 {name=l238 lab=vcasn}
 C {devices/lab_pin.sym} 2560 -490 2 0 {name=l239 lab=vss}
 C {devices/lab_pin.sym} 2560 -520 2 0 {name=l240 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2740 -620 0 0 {name=M30 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2760 -650 2 0 {name=l241 lab=vcasp}
-C {devices/lab_pin.sym} 2720 -620 0 0 {name=l242 lab=vdd}
-C {devices/lab_pin.sym} 2760 -590 2 0 {name=l243 lab=vcasp_1}
-C {devices/lab_pin.sym} 2760 -620 2 0 {name=l244 lab=vss}
-T {triode, 0.1-0.3 Mohm} 2785 -615 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2740 -520 0 0 {name=M31 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2760 -550 2 0 {name=l245 lab=vcasp_1}
-C {devices/lab_pin.sym} 2720 -520 0 0 {name=l246 lab=vdd}
-C {devices/lab_pin.sym} 2760 -490 2 0 {name=l247 lab=vcasp_2}
-C {devices/lab_pin.sym} 2760 -520 2 0 {name=l248 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2740 -420 0 0 {name=M32 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2760 -450 2 0 {name=l249 lab=vcasp_2}
-C {devices/lab_pin.sym} 2720 -420 0 0 {name=l250 lab=vdd}
-C {devices/lab_pin.sym} 2760 -390 2 0 {name=l251 lab=vcasp_3}
-C {devices/lab_pin.sym} 2760 -420 2 0 {name=l252 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2740 -320 0 0 {name=M33 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2760 -350 2 0 {name=l253 lab=vcasp_3}
-C {devices/lab_pin.sym} 2720 -320 0 0 {name=l254 lab=vdd}
-C {devices/lab_pin.sym} 2760 -290 2 0 {name=l255 lab=vcasp_4}
-C {devices/lab_pin.sym} 2760 -320 2 0 {name=l256 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 -620 0 0 {name=M34 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2960 -650 2 0 {name=l257 lab=vcasp_4}
-C {devices/lab_pin.sym} 2920 -620 0 0 {name=l258 lab=vdd}
-C {devices/lab_pin.sym} 2960 -590 2 0 {name=l259 lab=vcasp_5}
-C {devices/lab_pin.sym} 2960 -620 2 0 {name=l260 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 -520 0 0 {name=M35 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2960 -550 2 0 {name=l261 lab=vcasp_5}
-C {devices/lab_pin.sym} 2920 -520 0 0 {name=l262 lab=vdd}
-C {devices/lab_pin.sym} 2960 -490 2 0 {name=l263 lab=vcasp_6}
-C {devices/lab_pin.sym} 2960 -520 2 0 {name=l264 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 -420 0 0 {name=M36 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2960 -450 2 0 {name=l265 lab=vcasp_6}
-C {devices/lab_pin.sym} 2920 -420 0 0 {name=l266 lab=vdd}
-C {devices/lab_pin.sym} 2960 -390 2 0 {name=l267 lab=vcasp_7}
-C {devices/lab_pin.sym} 2960 -420 2 0 {name=l268 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 -320 0 0 {name=M37 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2960 -350 2 0 {name=l269 lab=vcasp_7}
-C {devices/lab_pin.sym} 2920 -320 0 0 {name=l270 lab=vdd}
-C {devices/lab_pin.sym} 2960 -290 2 0 {name=l271 lab=vcaspf}
-C {devices/lab_pin.sym} 2960 -320 2 0 {name=l272 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3140 -620 0 0 {name=M38 W=20 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3160 -650 2 0 {name=l273 lab=vdd}
-C {devices/lab_pin.sym} 3120 -620 0 0 {name=l274 lab=vcaspf}
+C {devices/lab_pin.sym} 3120 -620 0 0 {name=l274 lab=vcasp}
 C {devices/lab_pin.sym} 3160 -590 2 0 {name=l275 lab=vdd}
 C {devices/lab_pin.sym} 3160 -620 2 0 {name=l276 lab=vdd}
 T {gate cap to vdd, 3.4 pF} 3185 -615 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3140 -520 0 0 {name=M39 W=20 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3160 -550 2 0 {name=l277 lab=vdd}
-C {devices/lab_pin.sym} 3120 -520 0 0 {name=l278 lab=vcaspf}
+C {devices/lab_pin.sym} 3120 -520 0 0 {name=l278 lab=vcasp}
 C {devices/lab_pin.sym} 3160 -490 2 0 {name=l279 lab=vdd}
 C {devices/lab_pin.sym} 3160 -520 2 0 {name=l280 lab=vdd}
