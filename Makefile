@@ -5,12 +5,12 @@ PYTHON ?= python3
 LEAVES := csa fbres pz shaper disc tbuf bias inj
 CELLS := core shaper disc tbuf bias inj
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNERS := tt ss_hot ss_cold ff_cold
+CORNERS := tt ss_hot ss_cold ff_cold fs_hot
 
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
 .SECONDARY:
-.PHONY: all netlists channel check test signoff pending dctable trimsweep trimtable clean
+.PHONY: all netlists channel check test signoff pending dctable crossings collection_table trimsweep trimtable clean
 
 all: channel
 
@@ -49,8 +49,16 @@ pending:
 
 # RECORDED RUNS
 dctable: netlists
-	$(PYTHON) tools/dctable.py $(CORNERS) sf_cold fs_cold > doc/dc_table.rst.new
+	$(PYTHON) tools/dctable.py $(CORNERS) sf_cold ff_hot tt_passives_high tt_passives_low > doc/dc_table.rst.new
 	mv doc/dc_table.rst.new doc/dc_table.rst
+
+crossings: netlists
+	$(PYTHON) tools/crossings.py > doc/crossings.rst.new
+	mv doc/crossings.rst.new doc/crossings.rst
+
+collection_table: netlists
+	$(PYTHON) tools/collection_table.py > doc/collection.rst.new
+	mv doc/collection.rst.new doc/collection.rst
 
 trimsweep: netlists
 	$(PYTHON) tools/trimsweep.py > doc/trim_sweep.rst.new

@@ -17,6 +17,9 @@ CORNERS = {
     "fs_cold": ("fs", 1.62, -20, "high"),
     "fs_hot": ("fs", 1.62, 70, "high"),
     "sf_hot": ("sf", 1.62, 70, "high"),
+    "ff_hot": ("ff", 1.98, 70, "low"),
+    "tt_passives_high": ("tt", 1.8, 27, "high"),
+    "tt_passives_low": ("tt", 1.8, 27, "low"),
 }
 
 CELLS = ["core", "shaper", "disc", "tbuf", "bias", "inj"]
