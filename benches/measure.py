@@ -241,6 +241,31 @@ def settle_time(time, signal, t_from, t_reference, tolerance=0.1):
     return last_out - t_from, final
 
 
+def band_entry(time, signal, target, band, t_from):
+    """Time after t_from at which signal last enters target plus or minus band, interpolated.
+
+    0 when it stays inside from t_from on.
+    """
+    if band <= 0:
+        raise MeasureError("the band must be positive")
+    if len(time) != len(signal) or len(time) < 2:
+        raise MeasureError("time and signal differ in length")
+    if time[-1] <= t_from:
+        raise MeasureError("the table ends before %.4g s" % t_from)
+    if abs(signal[-1] - target) > band:
+        raise MeasureError("still outside its band at the end of the table (%.4g s)" % time[-1])
+    last_out = None
+    for i, (t, value) in enumerate(zip(time, signal)):
+        if t >= t_from and abs(value - target) > band:
+            last_out = i
+    if last_out is None:
+        return 0.0
+    a = abs(signal[last_out] - target) - band
+    b = abs(signal[last_out + 1] - target) - band
+    entry = time[last_out] + (time[last_out + 1] - time[last_out]) * a / (a - b)
+    return entry - t_from
+
+
 def hit_errors(edge_times, windows):
     """Missed and false comparator hits: each window wants exactly one rising edge."""
     missed = false = 0

@@ -12,7 +12,9 @@ import measure  # noqa: E402
 from measure import MeasureError, column  # noqa: E402
 
 ELECTRONS_PER_FC = 6241.509
-STARTUP_TYPICAL_A = 10.4e-6  # core current of the bias at tt, 1.8 V, 27 C
+STARTUP_TYPICAL_A = 5.2e-6  # core current of the bias at tt, 1.8 V, 27 C
+READY_CURRENT_SHARE = 0.01  # CSA input current, of its DC value
+READY_OUT_V = 2e-3  # out, from its DC value
 
 
 def emit(name, value):
@@ -169,15 +171,30 @@ def shaper_loop(run):
 
 def startup(run):
     values = measure.read_values(os.path.join(run, "startup_values.txt"))
+    if "ramp_end" not in values:
+        raise MeasureError("startup_values.txt holds no ramp_end")
+    ramp_end = values["ramp_end"]
     table = measure.read_table(os.path.join(run, "startup.txt"))
     time = column(table, "time")
-    current = [volts / values["rbias"] for volts in column(table, "vres")]
-    delay, final = measure.settle_time(time, current, values["ramp_end"], 100e-6)
+    delay, final = measure.settle_time(time, column(table, "bias_current"), ramp_end, 100e-6)
     emit("bias_ua", final * 1e6)
     if final < STARTUP_TYPICAL_A / 3:
         print("no figure: the bias settled at %.3g uA, below a third of %.3g uA" % (final * 1e6, STARTUP_TYPICAL_A * 1e6))
         return
     emit("time_us", delay * 1e6)
+
+    dc = measure.read_values(os.path.join(run, "ready_values.txt"))
+    for name in ("input_dc", "out_dc"):
+        if name not in dc:
+            raise MeasureError("ready_values.txt holds no %s" % name)
+    if dc["input_dc"] <= 0:
+        raise MeasureError("the operating point gives no CSA input current")
+    input_entry = measure.band_entry(
+        time, column(table, "input_current"), dc["input_dc"], READY_CURRENT_SHARE * dc["input_dc"], ramp_end)
+    out_entry = measure.band_entry(time, column(table, "output"), dc["out_dc"], READY_OUT_V, ramp_end)
+    emit("input_entry_us", input_entry * 1e6)
+    emit("out_entry_us", out_entry * 1e6)
+    emit("ready_us", max(input_entry, out_entry) * 1e6)
 
 
 def decay(run):

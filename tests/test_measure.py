@@ -148,6 +148,36 @@ class Settling(unittest.TestCase):
         self.assertAlmostEqual(delay, 31e-6 - 10e-9, delta=20e-9)
 
 
+class BandEntry(unittest.TestCase):
+    def test_exponential_entry(self):
+        time = grid(100e-6, 10e-9)
+        signal = [400e-6 * (1 - math.exp(-max(t - 10e-6, 0) / 5e-6)) for t in time]
+        entry = measure.band_entry(time, signal, 400e-6, 4e-6, 10e-6)
+        self.assertAlmostEqual(entry, 5e-6 * math.log(100), delta=20e-9)
+
+    def test_last_entry_after_a_late_excursion(self):
+        time = grid(100e-6, 10e-9)
+        signal = [0.5 + (0.01 if 30e-6 < t < 31e-6 else 0.0) for t in time]
+        entry = measure.band_entry(time, signal, 0.5, 2e-3, 10e-6)
+        self.assertAlmostEqual(entry, 21e-6, delta=20e-9)
+
+    def test_excursion_below_counts(self):
+        time = grid(100e-6, 10e-9)
+        signal = [0.5 - (0.01 if 30e-6 < t < 31e-6 else 0.0) for t in time]
+        self.assertAlmostEqual(measure.band_entry(time, signal, 0.5, 2e-3, 10e-6), 21e-6, delta=20e-9)
+
+    def test_inside_from_the_start(self):
+        time = grid(100e-6, 10e-9)
+        signal = [0.5 + (0.01 if t < 9e-6 else 0.0) for t in time]
+        self.assertEqual(measure.band_entry(time, signal, 0.5, 2e-3, 10e-6), 0.0)
+
+    def test_outside_at_the_end_fails(self):
+        time = grid(100e-6, 10e-9)
+        signal = [0.5 + 1e-4 * t / 1e-6 for t in time]
+        with self.assertRaises(MeasureError):
+            measure.band_entry(time, signal, 0.5, 2e-3, 10e-6)
+
+
 class Hits(unittest.TestCase):
     windows = [(2e-6, 3e-6), (5e-6, 6e-6), (8e-6, 9e-6)]
 

@@ -110,23 +110,55 @@ class Channel(Run):
 
 
 class Startup(Run):
-    def write_startup(self, final_amps, tau):
+    def write_startup(self, final_amps, tau, input_tau=2e-6, out_tau=3e-6, dc=True):
+        # The bias current rises after the ramp; the CSA current and out approach their
+        # DC values (400 uA and 0.5 V) from zero and from 50 mV above.
         rows = []
         for i in range(5001):
             t = i * 20e-9
-            current = 0 if t < 10e-6 else final_amps * (1 - math.exp(-(t - 10e-6) / tau))
-            rows.append((t, current * 5.1e3))
-        write_table(os.path.join(self.run, "startup.txt"), ["time", "vres"], rows)
+            late = max(t - 10e-6, 0.0)
+            current = 0 if t < 10e-6 else final_amps * (1 - math.exp(-late / tau))
+            csa = 400e-6 * (1 - math.exp(-late / input_tau))
+            out = 0.5 + 50e-3 * math.exp(-late / out_tau)
+            rows.append((t, current, csa, out))
+        write_table(os.path.join(self.run, "startup.txt"), ["time", "bias_current", "input_current", "output"], rows)
         with open(os.path.join(self.run, "startup_values.txt"), "w") as handle:
-            handle.write("ramp_end = 1.0e-05\nrbias = 5.1e+03\n")
+            handle.write("ramp_end = 1.0e-05\n")
+        if dc:
+            with open(os.path.join(self.run, "ready_values.txt"), "w") as handle:
+                handle.write("input_dc = 4.0e-04\nout_dc = 5.0e-01\n")
 
     def test_known_delay(self):
-        self.write_startup(10e-6, 1e-6)
+        self.write_startup(5e-6, 1e-6)
         self.assertAlmostEqual(figures(post.startup, self.run)["time_us"], math.log(10), delta=0.03)
 
     def test_no_figure_when_dead(self):
-        self.write_startup(1e-6, 1e-6)
-        self.assertNotIn("time_us", figures(post.startup, self.run))
+        self.write_startup(0.5e-6, 1e-6)
+        values = figures(post.startup, self.run)
+        self.assertNotIn("time_us", values)
+        self.assertNotIn("ready_us", values)
+
+    def test_ready_is_the_later_entry_in_both_orders(self):
+        self.write_startup(5e-6, 1e-6, input_tau=5e-6, out_tau=2e-6)
+        values = figures(post.startup, self.run)
+        self.assertAlmostEqual(values["input_entry_us"], 5 * math.log(100), delta=0.05)
+        self.assertAlmostEqual(values["out_entry_us"], 2 * math.log(25), delta=0.05)
+        self.assertAlmostEqual(values["ready_us"], 5 * math.log(100), delta=0.05)
+        self.write_startup(5e-6, 1e-6, input_tau=1e-6, out_tau=4e-6)
+        values = figures(post.startup, self.run)
+        self.assertAlmostEqual(values["ready_us"], 4 * math.log(25), delta=0.05)
+
+    def test_missing_dc_values_fail(self):
+        self.write_startup(5e-6, 1e-6, dc=False)
+        with self.assertRaises(MeasureError):
+            figures(post.startup, self.run)
+
+    def test_garbled_table_fails(self):
+        self.write_startup(5e-6, 1e-6)
+        with open(os.path.join(self.run, "startup.txt"), "a") as handle:
+            handle.write(" 1.0e-04 nan 4.0e-04\n")
+        with self.assertRaises(MeasureError):
+            figures(post.startup, self.run)
 
 
 if __name__ == "__main__":
