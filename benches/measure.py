@@ -190,6 +190,65 @@ def step_time(time, values):
     return found[0]
 
 
+def peak_fit(time, values, base, lower, upper, top=0.05):
+    """Vertex of a least-squares parabola through the top of a pulse: (time, value).
+
+    The fit takes the contiguous samples around the largest one in [lower, upper] that lie
+    within top of the pulse height (above base) from the largest. A single sample next to
+    the summit moves the result far less than in peak(). On an asymmetric pulse the vertex
+    lies a little after the summit, by the same amount for two pulses of the same shape, so
+    their difference is clean.
+    """
+    indices = _window(time, lower, upper)
+    best = max(indices, key=lambda i: values[i])
+    height = values[best] - base
+    if height <= 0:
+        raise MeasureError("no pulse above the baseline between %.4g s and %.4g s" % (lower, upper))
+    floor = values[best] - top * height
+    first = last = best
+    while first > indices[0] and values[first - 1] >= floor:
+        first -= 1
+    while last < indices[-1] and values[last + 1] >= floor:
+        last += 1
+    if first == indices[0] or last == indices[-1]:
+        raise MeasureError("the top of the pulse runs past the window")
+    if last - first < 4:
+        raise MeasureError("only %d samples on the top of the pulse" % (last - first + 1))
+    centre = time[best]
+    sums = [0.0] * 5
+    moments = [0.0] * 3
+    for i in range(first, last + 1):
+        x = time[i] - centre
+        for power in range(5):
+            sums[power] += x ** power
+        for power in range(3):
+            moments[power] += values[i] * x ** power
+    matrix = [[sums[4], sums[3], sums[2]], [sums[3], sums[2], sums[1]], [sums[2], sums[1], sums[0]]]
+    a, b, c = _solve3(matrix, [moments[2], moments[1], moments[0]])
+    if a >= 0:
+        raise MeasureError("the top of the pulse is not curved downwards")
+    vertex = -b / (2 * a)
+    if not time[first] - centre <= vertex <= time[last] - centre:
+        raise MeasureError("the fitted summit lies outside the samples")
+    return centre + vertex, a * vertex * vertex + b * vertex + c
+
+
+def _solve3(matrix, right):
+    """Solve a 3 by 3 linear system by Cramer's rule."""
+    def det(m):
+        return (m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1])
+                - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
+                + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]))
+    whole = det(matrix)
+    if whole == 0:
+        raise MeasureError("singular fit")
+    result = []
+    for column_index in range(3):
+        replaced = [[right[row] if col == column_index else matrix[row][col] for col in range(3)] for row in range(3)]
+        result.append(det(replaced) / whole)
+    return result
+
+
 # FIGURES
 
 def pulse_height(time, out, t_hit, before=200e-9, guard=20e-9, after=2e-6):
@@ -327,6 +386,28 @@ def _margin(phase):
     """Distance in degrees from a phase in radians to -180 degrees."""
     degrees = math.degrees(math.remainder(phase, 2 * math.pi))
     return 180.0 - abs(degrees)
+
+
+# ADMITTANCE
+
+def capacitance(frequency, voltage, current, at):
+    """Capacitance seen by a source, Im(I/V)/(2 pi f), interpolated at the frequency at.
+
+    current is the complex current into the node, voltage its complex voltage.
+    """
+    if not len(frequency) == len(voltage) == len(current) or len(frequency) < 2:
+        raise MeasureError("frequency, voltage and current differ in length")
+    values = []
+    for f, v, i in zip(frequency, voltage, current):
+        if f <= 0 or v == 0:
+            raise MeasureError("no voltage or no frequency at %.4g Hz" % f)
+        values.append((complex(i) / complex(v)).imag / (2 * math.pi * f))
+    for k in range(1, len(frequency)):
+        low, high = frequency[k - 1], frequency[k]
+        if low <= at <= high:
+            share = math.log(at / low) / math.log(high / low) if high > low else 0.0
+            return values[k - 1] + share * (values[k] - values[k - 1])
+    raise MeasureError("%.4g Hz lies outside the sweep" % at)
 
 
 # NOISE

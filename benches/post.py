@@ -15,6 +15,7 @@ ELECTRONS_PER_FC = 6241.509
 STARTUP_TYPICAL_A = 5.2e-6  # core current of the bias at tt, 1.8 V, 27 C
 READY_CURRENT_SHARE = 0.01  # CSA input current, of its DC value
 READY_OUT_V = 2e-3  # out, from its DC value
+LOAD_HZ = 10e6  # well below the probe source's pole, far above any leakage corner
 
 
 def emit(name, value):
@@ -166,7 +167,7 @@ def csa_loop(run):
 
 
 def shaper_loop(run):
-    loop_margin(run, {"a1": True, "a2": True})
+    loop_margin(run, {"a1": True, "a2": True, "a2_on": True})
 
 
 def startup(run):
@@ -220,6 +221,39 @@ def decay(run):
     emit("tau_us", measure.decay_time_constant(time, out, start, stop, base) * 1e6)
 
 
+def tbuf(run):
+    table = measure.read_table(os.path.join(run, "tbuf.txt"))
+    time, out, tout = column(table, "time"), column(table, "v(out)"), column(table, "v(tout)")
+    hits = detector_hits(table)
+    if len(hits) != 1:
+        raise MeasureError("tbuf.txt: expected one detector hit, found %d" % len(hits))
+    t_hit, charge = hits[0]
+    peaks = []
+    for values in (out, tout):
+        base, _, height = measure.pulse_height(time, values, t_hit)
+        t_peak, _ = measure.peak_fit(time, values, base, t_hit, t_hit + 1e-6)
+        peaks.append((t_peak, height))
+    emit("delay_ns", (peaks[1][0] - peaks[0][0]) * 1e9)
+    emit("tout_gain", peaks[1][1] / peaks[0][1])
+    emit("charge_fc", charge)
+
+    loads = {}
+    for state in ("off", "on"):
+        sweep = measure.read_table(os.path.join(run, "tbuf_%s.txt" % state))
+        loads[state] = measure.capacitance(
+            column(sweep, "frequency"), column(sweep, "v(probe_pin)"), column(sweep, "i(vprobe_sense)"), LOAD_HZ)
+    emit("off_load_ff", loads["off"] * 1e15)
+    emit("on_load_ff", loads["on"] * 1e15)
+
+    supply = measure.read_values(os.path.join(run, "tbuf_supply.txt"))
+    for name in ("off_supply_a", "on_supply_a", "channel_off_a", "channel_on_a"):
+        if name not in supply:
+            raise MeasureError("tbuf_supply.txt holds no %s" % name)
+    emit("off_supply_na", supply["off_supply_a"] * 1e9)
+    emit("on_supply_ua", supply["on_supply_a"] * 1e6)
+    emit("channel_on_extra_ua", (supply["channel_on_a"] - supply["channel_off_a"]) * 1e6)
+
+
 BENCHES = {
     "undershoot": undershoot,
     "peaking": peaking,
@@ -233,6 +267,7 @@ BENCHES = {
     "startup": startup,
     "channel_temp": channel_temp,
     "decay": decay,
+    "tbuf": tbuf,
 }
 
 

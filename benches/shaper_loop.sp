@@ -19,6 +19,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* TEN LOW
 alterparam ac_a1_in=1
 reset
 ac dec 20 1k 10g
@@ -52,5 +53,26 @@ ac dec 20 1k 10g
 let a = v(xdut.xshaper.vg2)
 let b = v(out)
 wrdata a2_output.txt a b
+destroy all
+alterparam ac_a2_out=0
+
+* TEN HIGH
+* A2 again with the test buffer on and loaded by its probe, as during calibration.
+alterparam ten_on=1
+alterparam ac_a2_in=1
+reset
+ac dec 20 1k 10g
+let a = v(xdut.xshaper.vg2)
+let b = v(out)
+wrdata a2_on_input.txt a b
+destroy all
+
+alterparam ac_a2_in=0
+alterparam ac_a2_out=1
+reset
+ac dec 20 1k 10g
+let a = v(xdut.xshaper.vg2)
+let b = v(out)
+wrdata a2_on_output.txt a b
 .endc
 .end

@@ -118,3 +118,34 @@ Charge collection with the detector (open)
   dynamics, because the copies share Mf's gate and source. Collection rose by about 1%,
   to 96.3% at tt and 92.6% at ss_cold.
   Not met yet, and listed in signoff/pending.
+
+Test buffer too slow as a plain source follower
+  A PMOS LVT follower with a current source from vdd added 2.0 ns to the peak with 10 pF on
+  tout even at 350 uA and W 1000 um, because the delay is about C/gm and 10 pF asks for near
+  7 mS. Fix: a shunt NMOS (M2) closes a loop around the follower M1, so M1 runs at a fixed
+  current and the loop gain divides the output resistance. 200 uA then gives 0.9 to 1.8 ns.
+
+Test buffer loop peaking
+  The first loop, with only the output resistance of M1 and of the x sink at x, peaked by
+  9 dB at tt. Cause: the loop gain was so high that the pole at x came below twice the unity
+  gain frequency. Fix: a diode MD at x, one finger of M2, which sets the gain from tout to x.
+  In a hand run of the buffer alone the response peaks by at most 3.6 dB (ff_cold).
+
+Test buffer follower in triode at fs_hot
+  With M1 at L 0.35 and 20 uA, tout sat only 0.17 V above out at fs_hot, M1 had no Vsd left
+  above x, and the gain from out to tout fell to 0.68. Fix: M1 at L 0.5 and about 60 uA, so
+  its Vsg is higher. M1 keeps 0.13 V of headroom at fs_hot.
+
+Comparator input pair out of saturation at fs_hot and ff_hot
+  The DC check of the comparator pair gave |Vds| - |Vdsat| of -0.05 V at fs_hot and -0.03 V
+  at ff_hot, and about 0.12 V at tt and ss_hot. Cause: the pair ran deep in weak inversion
+  (W/L 2457), so its Vsg fell to about 30 mV when hot, while the NMOS load diode still needed
+  0.54 V. Fix: the pair at W 215 um, L 1.4 um (the same 301 um2, W/L 154) and loads of twice
+  the width. The pair now keeps 0.175 V at fs_hot and at least 0.4 V at the other locked
+  corners.
+
+A bench parameter that signoff cannot raise
+  shaper_loop run with --at ten=1 gave the same phase margin as with ten low. Cause: signoff
+  writes its parameters ahead of the deck, and the deck's own .param ten=0 came later and won.
+  Fix: shaper_loop runs A2's loop a second time with ten high itself, and pm_deg is the lowest
+  of the three loops.

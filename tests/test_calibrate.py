@@ -36,28 +36,30 @@ def calibrate(base, on_out=False):
 
 class Calibration(unittest.TestCase):
     def test_nominal_shaper(self):
-        # s(12) = 0.987 gives 98.7 ns plus the 1 ns edge; code 13 gives 106.2 ns.
+        # s(12) = 0.986 peaks 98.6 ns after the step's centre, code 13 105.3 ns. The test pin adds
+        # the buffer's 1.2 ns, which the target allows for.
         code, tp = calibrate("100n")
         self.assertEqual(code, 12)
-        self.assertAlmostEqual(tp, 99.7, delta=1.0)
+        self.assertAlmostEqual(tp, 99.8, delta=0.5)
 
     def test_first_code_past_target_kept(self):
-        # s(12) of 101 ns gives 100.6 ns, nearer than code 11 at 94.3 ns.
+        # s(12) of 101 ns gives 99.6 ns, 100.8 ns on the test pin, nearer than code 11 at 93.3 ns.
         code, tp = calibrate("101n")
         self.assertEqual(code, 12)
-        self.assertAlmostEqual(tp, 100.6, delta=1.0)
+        self.assertAlmostEqual(tp, 100.8, delta=0.5)
 
     def test_slow_shaper(self):
-        # s(9) = 0.810 of 120 ns gives 98.2 ns, nearer than code 10 at 104.8 ns.
+        # s(9) = 0.811 of 120 ns gives 97.3 ns, 98.5 ns on the test pin, nearer than code 10 at
+        # 103.8 ns.
         code, tp = calibrate("120n")
         self.assertEqual(code, 9)
-        self.assertAlmostEqual(tp, 98.2, delta=1.0)
+        self.assertAlmostEqual(tp, 98.5, delta=0.5)
 
     def test_calibration_on_out(self):
         # The case's tout follows out only while ten is raised, which cal_on_out skips.
         code, tp = calibrate("120n", on_out=True)
         self.assertEqual(code, 9)
-        self.assertAlmostEqual(tp, 98.2, delta=1.0)
+        self.assertAlmostEqual(tp, 97.3, delta=0.5)
 
     def test_end_of_range(self):
         # Even code 15 peaks early on a fast shaper; the search must stop there.

@@ -247,6 +247,65 @@ class Loops(unittest.TestCase):
             measure.phase_margin(frequency, [50, 20, 10])
 
 
+class PeakFit(unittest.TestCase):
+    def pulses(self, shift):
+        time = grid(2e-6, 0.2e-9)
+        first = [0.5 + v for v in crrc(time, 1e-6, 60e-9, 0.1)]
+        second = [0.9 + v for v in crrc(time, 1e-6 + shift, 60e-9, 0.09)]
+        return time, first, second
+
+    def test_known_shift(self):
+        time, first, second = self.pulses(1.5e-9)
+        t_first, v_first = measure.peak_fit(time, first, 0.5, 1e-6, 2e-6)
+        t_second, _ = measure.peak_fit(time, second, 0.9, 1e-6, 2e-6)
+        # The top of a CR-RC pulse falls more slowly than it rises, which moves the vertex late.
+        self.assertAlmostEqual(t_first, 1.06e-6, delta=2e-9)
+        self.assertAlmostEqual(v_first, 0.6, delta=1e-4)
+        self.assertAlmostEqual(t_second - t_first, 1.5e-9, delta=0.05e-9)
+
+    def test_sign_of_shift(self):
+        time, first, second = self.pulses(-3e-9)
+        t_first, _ = measure.peak_fit(time, first, 0.5, 1e-6, 2e-6)
+        t_second, _ = measure.peak_fit(time, second, 0.9, 1e-6, 2e-6)
+        self.assertAlmostEqual(t_second - t_first, -3e-9, delta=0.05e-9)
+
+    def test_no_pulse_fails(self):
+        time = grid(2e-6, 1e-9)
+        with self.assertRaises(MeasureError):
+            measure.peak_fit(time, [0.5] * len(time), 0.6, 1e-6, 2e-6)
+
+    def test_summit_at_window_edge_fails(self):
+        time, first, _ = self.pulses(0)
+        with self.assertRaises(MeasureError):
+            measure.peak_fit(time, first, 0.5, 1e-6, 1.05e-6)
+
+
+class Capacitance(unittest.TestCase):
+    def sweep(self, farads, siemens=1e-9):
+        frequency = [10 ** (6 + i / 10) for i in range(21)]
+        voltage = [complex(0.9, 0.1)] * len(frequency)
+        current = [v * complex(siemens, 2 * math.pi * f * farads) for f, v in zip(frequency, voltage)]
+        return frequency, voltage, current
+
+    def test_known_capacitance(self):
+        frequency, voltage, current = self.sweep(20e-15)
+        self.assertAlmostEqual(measure.capacitance(frequency, voltage, current, 10e6), 20e-15, delta=0.01e-15)
+        frequency, voltage, current = self.sweep(40e-15)
+        self.assertAlmostEqual(measure.capacitance(frequency, voltage, current, 3e6), 40e-15, delta=0.02e-15)
+
+    def test_outside_sweep_fails(self):
+        frequency, voltage, current = self.sweep(20e-15)
+        with self.assertRaises(MeasureError):
+            measure.capacitance(frequency, voltage, current, 1e9)
+
+    def test_garbled_sweep_fails(self):
+        frequency, voltage, current = self.sweep(20e-15)
+        with self.assertRaises(MeasureError):
+            measure.capacitance(frequency, voltage, current[:-1], 10e6)
+        with self.assertRaises(MeasureError):
+            measure.capacitance(frequency, [0j] * len(frequency), current, 10e6)
+
+
 class Files(unittest.TestCase):
     def write(self, text):
         handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)

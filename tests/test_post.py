@@ -58,6 +58,7 @@ class LoopMargin(Run):
         write_table(os.path.join(self.run, "%s_output.txt" % name), ["frequency", "a", "a", "b", "b"], outputs)
 
     def test_lowest_of_two_in_both_orders(self):
+        self.write_loop("a2_on", 75, 10e6)
         self.write_loop("a1", 70, 30e6)
         self.write_loop("a2", 50, 10e6)
         values = figures(post.shaper_loop, self.run)
@@ -68,8 +69,17 @@ class LoopMargin(Run):
         self.write_loop("a2", 70, 10e6)
         self.assertAlmostEqual(figures(post.shaper_loop, self.run)["pm_deg"], 50, delta=1.0)
 
+    def test_buffer_on_counts(self):
+        self.write_loop("a1", 70, 30e6)
+        self.write_loop("a2", 66, 10e6)
+        self.write_loop("a2_on", 62, 10e6)
+        values = figures(post.shaper_loop, self.run)
+        self.assertAlmostEqual(values["pm_a2_on_deg"], 62, delta=1.0)
+        self.assertAlmostEqual(values["pm_deg"], 62, delta=1.0)
+
     def test_missing_table_fails(self):
         self.write_loop("a1", 70, 30e6)
+        self.write_loop("a2", 70, 10e6)
         with self.assertRaises(MeasureError):
             figures(post.shaper_loop, self.run)
 
@@ -159,6 +169,57 @@ class Startup(Run):
             handle.write(" 1.0e-04 nan 4.0e-04\n")
         with self.assertRaises(MeasureError):
             figures(post.startup, self.run)
+
+
+class TestBuffer(Run):
+    def write_buffer(self, shift, off_farads=3e-15, off_amps=0.2e-9):
+        rows = []
+        step = 0.2e-9
+        for i in range(int(3e-6 / step) + 1):
+            t = i * step
+            current = 0.4e-6 if 2e-6 < t <= 2.01e-6 else 0.0
+            out = 0.52 + (0.1 * (t - 2.005e-6) / 60e-9 * math.exp(1 - (t - 2.005e-6) / 60e-9) if t > 2.005e-6 else 0)
+            late = t - 2.005e-6 - shift
+            tout = 1.05 + (0.094 * late / 60e-9 * math.exp(1 - late / 60e-9) if late > 0 else 0)
+            rows.append((t, out, tout, current))
+        write_table(os.path.join(self.run, "tbuf.txt"), ["time", "v(out)", "v(tout)", "i(vsense)"], rows)
+        for state, farads in (("off", off_farads), ("on", 15e-15)):
+            sweep = []
+            for k in range(21):
+                f = 10 ** (6 + k / 10)
+                sweep.append((f, 1.0, 0.0, 1e-9, 2 * math.pi * f * farads))
+            write_table(os.path.join(self.run, "tbuf_%s.txt" % state),
+                        ["frequency", "v(probe_pin)", "v(probe_pin)", "i(vprobe_sense)", "i(vprobe_sense)"], sweep)
+        with open(os.path.join(self.run, "tbuf_supply.txt"), "w") as handle:
+            handle.write("off_supply_a = %g\nchannel_off_a = 7.3e-04\n" % off_amps)
+            handle.write("on_supply_a = 2.17e-04\nchannel_on_a = 9.6e-04\n")
+
+    def test_known_delay_and_load(self):
+        self.write_buffer(1.5e-9)
+        values = figures(post.tbuf, self.run)
+        self.assertAlmostEqual(values["delay_ns"], 1.5, delta=0.05)
+        self.assertAlmostEqual(values["tout_gain"], 0.94, delta=0.005)
+        self.assertAlmostEqual(values["off_load_ff"], 3.0, delta=0.01)
+        self.assertAlmostEqual(values["on_load_ff"], 15.0, delta=0.05)
+        self.assertAlmostEqual(values["off_supply_na"], 0.2, delta=1e-6)
+        self.assertAlmostEqual(values["channel_on_extra_ua"], 230, delta=0.01)
+
+    def test_early_buffer_gives_negative_delay(self):
+        self.write_buffer(-3e-9)
+        self.assertAlmostEqual(figures(post.tbuf, self.run)["delay_ns"], -3.0, delta=0.05)
+
+    def test_missing_supply_fails(self):
+        self.write_buffer(1.5e-9)
+        os.remove(os.path.join(self.run, "tbuf_supply.txt"))
+        with self.assertRaises(MeasureError):
+            figures(post.tbuf, self.run)
+
+    def test_garbled_sweep_fails(self):
+        self.write_buffer(1.5e-9)
+        with open(os.path.join(self.run, "tbuf_off.txt"), "a") as handle:
+            handle.write(" 1.0e8 nan 0 0 0\n")
+        with self.assertRaises(MeasureError):
+            figures(post.tbuf, self.run)
 
 
 if __name__ == "__main__":

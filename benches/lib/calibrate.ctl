@@ -5,13 +5,16 @@
 * with the detector connected. A deck that sets cal_on_out reads out itself instead. Every
 * vector is made before the first run, so that it lives in the constant plot and outlasts
 * 'destroy all'.
+* Through the buffer the target is 100 ns plus the buffer's own delay at tt (tbuf bench),
+* so that both probes pick the same code.
 set cal_node = tout
 alterparam ten_on = 1
+let cal_target = 101.2n
 if $?cal_on_out
   set cal_node = out
   alterparam ten_on = 0
+  let cal_target = 100n
 end
-let cal_target = 100n
 let cal_low = 0
 let cal_high = 15
 let cal_step = 0
@@ -39,7 +42,7 @@ while cal_step < 6
   alterparam b3 = $&cal_b3
   alterparam qcal = 4f
   reset
-  tran 0.5n 1.4u
+  tran 0.1n 1.4u
   meas tran cal_peak max_at v($cal_node) from=1u to=1.4u
   let cal_tp = cal_peak - 1.001u
   if cal_step < 4

@@ -7,8 +7,11 @@ rdiff a 0 {tau / 1p}
 ebuf b 0 a 0 -1
 rint b out 100k
 cint out 0 {tau / 100k}
-* The test pin copies out only while the calibration raises ten.
-etout tout 0 out 0 {ten_on}
+* The test pin copies out, 1.2 ns late as the buffer does at tt, only while ten is raised.
+etout buffer 0 out 0 {ten_on}
+rsource buffer line 50
+tbuffer line 0 tout 0 z0=50 td=1.2n
+rload tout 0 50
 .control
 set num_threads=1
 .include ../../benches/lib/calibrate.ctl
