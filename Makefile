@@ -10,7 +10,9 @@ CORNERS := tt ss_hot ss_cold ff_cold fs_hot
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
 .SECONDARY:
-.PHONY: all netlists channel check test signoff pending dctable crossings collection_table trimsweep trimtable clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all netlists layout channel check test signoff pending dctable crossings collection_table trimsweep trimtable clean
 
 all: channel
 
@@ -31,17 +33,26 @@ build/spice/%.spice: build/xschem/%.spice
 	@mkdir -p build/spice
 	cp $< $@
 
+# LAYOUT
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > core.log 2>&1
+	@test -s $@ || { echo "layout/core.tcl wrote no GDS"; tail -20 build/layout/core.log; exit 1; }
+
 # MAIN JOB
 channel: netlists
 	signoff sim signoff/tilpz.toml channel --corner tt
 
 # CHECKS
-check: netlists test signoff pending
+check: netlists layout test signoff pending
 
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 pending:

@@ -3,10 +3,4 @@
 xcsa in out vref ib_ref vbp vcasp vcasn vdd vss csa
 xfb in out vgf vref ib_fb vdd vss fbres
 xpz out vg1 vgf vdd vss pz
-
-* WIRE ESTIMATES
-* Placeholders for the routing between the three cells until the core is drawn and extracted.
-cw_in in vss 100f
-cw_out out vss 100f
-cw_vgf vgf vss 50f
 .ends core

@@ -40,7 +40,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -250 0 0 {name=C3 model=cap_mim_m3_1 W=15.
 C {devices/lab_pin.sym} 780 -280 2 0 {name=l29 lab=vg1}
 C {devices/lab_pin.sym} 780 -220 2 0 {name=l30 lab=out}
 T {DUMMIES} 240 -180 0 0 0.3 0.3 {}
-T {Row ends, and the five spare cells of the 3 x 3 capacitor array.} 240 -150 0 0 0.2 0.2 {}
+T {Row ends, and the five spare cells of the 3 x 3 capacitor array, each shorted on out.} 240 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -80 0 0 {name=M7 W=75 L=2.5 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -110 2 0 {name=l37 lab=out}
 C {devices/lab_pin.sym} 280 -80 0 0 {name=l38 lab=out}
@@ -54,17 +54,17 @@ C {devices/lab_pin.sym} 560 -50 2 0 {name=l43 lab=out}
 C {devices/lab_pin.sym} 560 -80 2 0 {name=l44 lab=out}
 T {tied to out, no load} 585 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -80 0 0 {name=C7 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 780 -110 2 0 {name=l45 lab=vss}
-C {devices/lab_pin.sym} 780 -50 2 0 {name=l46 lab=vss}
+C {devices/lab_pin.sym} 780 -110 2 0 {name=l45 lab=out}
+C {devices/lab_pin.sym} 780 -50 2 0 {name=l46 lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 -80 0 0 {name=C8 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -110 2 0 {name=l47 lab=vss}
-C {devices/lab_pin.sym} 1020 -50 2 0 {name=l48 lab=vss}
+C {devices/lab_pin.sym} 1020 -110 2 0 {name=l47 lab=out}
+C {devices/lab_pin.sym} 1020 -50 2 0 {name=l48 lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -80 0 0 {name=C9 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -110 2 0 {name=l118 lab=vss}
-C {devices/lab_pin.sym} 1260 -50 2 0 {name=l119 lab=vss}
+C {devices/lab_pin.sym} 1260 -110 2 0 {name=l118 lab=out}
+C {devices/lab_pin.sym} 1260 -50 2 0 {name=l119 lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -80 0 0 {name=C10 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 -110 2 0 {name=l120 lab=vss}
-C {devices/lab_pin.sym} 1500 -50 2 0 {name=l121 lab=vss}
+C {devices/lab_pin.sym} 1500 -110 2 0 {name=l120 lab=out}
+C {devices/lab_pin.sym} 1500 -50 2 0 {name=l121 lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 -80 0 0 {name=C11 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1740 -110 2 0 {name=l122 lab=vss}
-C {devices/lab_pin.sym} 1740 -50 2 0 {name=l123 lab=vss}
+C {devices/lab_pin.sym} 1740 -110 2 0 {name=l122 lab=out}
+C {devices/lab_pin.sym} 1740 -50 2 0 {name=l123 lab=out}
