@@ -34,7 +34,14 @@ build/spice/%.spice: build/xschem/%.spice
 	cp $< $@
 
 # LAYOUT
-layout: build/layout/core.gds
+# Magic's extraction has one device for every finger; the merged copy, with the same
+# capacitors, is what the channel benches simulate.
+layout: build/layout/core.gds build/extracted/core_merged.spice
+
+build/extracted/core_merged.spice: build/layout/core.gds $(NETLISTS)
+	signoff extract signoff/core.toml core
+	$(PYTHON) tools/merge_fingers.py build/extracted/core.spice > $@.new
+	mv $@.new $@
 
 build/layout/core.gds: layout/core.tcl
 	@mkdir -p build/layout

@@ -42,7 +42,7 @@ while cal_step < 6
   alterparam b3 = $&cal_b3
   alterparam qcal = 4f
   reset
-  tran 0.1n 1.4u
+  tran 0.1n 1.4u 0 0.5n
   meas tran cal_peak max_at v($cal_node) from=1u to=1.4u
   let cal_tp = cal_peak - 1.001u
   if cal_step < 4
