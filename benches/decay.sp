@@ -22,6 +22,10 @@ ileak in 0 {ileak}
 vsense in det 0
 idet det 0 pulse(0 0.1u 5u 1n 1n 9n 1)
 
+* OPERATING POINT
+* As in the channel's fixture, a first guess for Mf's gate.
+.nodeset v(xcore.vgf)=0.25
+
 .control
 set num_threads=1
 save v(csa_out) i(vsense)

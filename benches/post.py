@@ -49,6 +49,14 @@ def undershoot(run):
     emit("charge_fc", charge)
 
 
+def core_pz(run):
+    time, out, t_hit, charge, _, height = single_hit(run, "core_pz.txt")
+    emit("undershoot_pct", measure.undershoot_pct(time, out, t_hit, span=10e-6))
+    emit("tail_pct", measure.tail_pct(time, out, t_hit, span=10e-6))
+    emit("peak_mv", height * 1e3)
+    emit("charge_fc", charge)
+
+
 def peaking(run):
     _, _, t_hit, charge, t_peak, height = single_hit(run, "peaking.txt")
     tp = (t_peak - t_hit) * 1e9
@@ -267,6 +275,7 @@ BENCHES = {
     "startup": startup,
     "channel_temp": channel_temp,
     "decay": decay,
+    "core_pz": core_pz,
     "tbuf": tbuf,
 }
 

@@ -39,3 +39,9 @@ chit hit 0 5f
 cprobe tout 0 10p
 vten ten_src 0 {ten_on * vdd}
 rten ten_src ten 1k
+
+* OPERATING POINT
+* Mf's gate vgf is fed by a few nA, and from ground the solver finds no operating point at
+* some corners. A first guess near its level steers it; the startup bench shows the real
+* power-up.
+.nodeset v(xdut.xcore.vgf)=0.25
