@@ -74,8 +74,9 @@ def main():
     lines.append("tp rises with every code." if order_ok else "tp does NOT rise with every code.")
     steps = [(results[code][0] / results[code - 1][0] - 1) * 100 for code in range(1, 16)]
     largest = max(range(15), key=lambda index: steps[index])
-    lines.append("The largest step is %.1f%%, from code %d to %d. The RC products step by 6.8%%; the "
-                 "amplifiers' delays make the steps of tp uneven." % (steps[largest], largest, largest + 1))
+    ratio = (trimtable.scale(1) / trimtable.scale(0) - 1) * 100
+    lines.append("The largest step is %.1f%%, from code %d to %d. The RC products step by %.1f%%; the "
+                 "amplifiers' delays make the steps of tp uneven." % (steps[largest], largest, largest + 1, ratio))
     print("\n".join(lines))
     return 0
 

@@ -2,7 +2,7 @@
 
 import sys
 
-LOW, HIGH, CODES = 0.45, 1.2, 16
+LOW, HIGH, CODES = 0.43, 1.40, 16
 
 
 def scale(code):
@@ -18,7 +18,7 @@ def main():
         "",
         "tp_code[3:0] scales the RC products of both shaper stages (Rsh Csh and R3 C3) by s, and",
         "keeps both stage gains. The nominal products are 100 ns times s. Consecutive codes differ",
-        "by a factor of (1.2/0.45)^(1/15), which is 6.8%. Code 12 is nearest to s = 1.",
+        "by a factor of (1.40/0.43)^(1/15), which is 8.2%. Code 11 is nearest to s = 1.",
         "",
         "====  ==========  ======",
         "Code  tp_code     s",

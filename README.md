@@ -107,7 +107,7 @@ CI are also make targets, each writing a page in doc/:
 
 | Folder | Contents |
 |---|---|
-| xschem/ | one leaf schematic per block; shaper is written by the script in xschem/gen/ |
+| xschem/ | one leaf schematic per block, each edited by hand |
 | spice/ | core.spice (csa, fbres, pz) and tilpz.spice (the channel) |
 | benches/ | one ngspice deck per bench, benches/lib (fixture and calibration), post.py and measure.py for the figures |
 | signoff/ | the configuration, the locked limits and the pending list |
