@@ -55,6 +55,7 @@ def core_pz(run):
     emit("tail_pct", measure.tail_pct(time, out, t_hit, span=10e-6))
     emit("peak_mv", height * 1e3)
     emit("charge_fc", charge)
+    emit("gain_mv_fc", height * 1e3 / charge)
 
 
 def peaking(run):

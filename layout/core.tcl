@@ -366,7 +366,7 @@ proc draw_row {x0 y0} {
     rect via1 [expr {$mx + 3.06}] [expr {$bus0 + 0.2}] [expr {$mx + 3.66}] [expr {$bus1 - 0.2}]
 
     # vgf bus
-    rect metal1 [expr {$rx + 2 * $pitch + 0.735}] $bus0 [expr {$mx + $mw - 0.735}] $bus1
+    rect metal1 [expr {$rx + 2 * $pitch + 0.735}] $bus0 [expr {$mx - 0.8}] $bus1
 
     # C1 OVER THE REPLICA
     # The kit's generator stops at 30 um, so its limits are raised to the drawn 31.5 um.
@@ -384,6 +384,32 @@ proc draw_row {x0 y0} {
     # bottom plate from the out track
     rect via2 [expr {$rowend - 3.0}] [expr {$cy - 1.8}] [expr {$rowend - 1.1}] [expr {$cy + 1.8}]
     rect metal3 [expr {$rowend - 3.1}] [expr {$cy - 2.0}] [expr {$cx + 1.0}] [expr {$cy + 2.0}]
+
+    # ISOLATION
+    # Four 50 kOhm res_high_po segments in series between the vgf bus and Mr's gate strap,
+    # standing above the divider.
+    set ry0 [expr {$y0 + 24.5}]
+    foreach k {0 1 2 3} {
+        place sky130_fd_pr__res_high_po_0p35 row_r$k [expr {$x0 + 60.0 + 3.0 * $k}] $ry0 l 50 guard 0
+    }
+    set rtop [expr {$ry0 + 53.1}]
+    rect metal1 [expr {$x0 + 60.05}] [expr {$rtop - 0.6}] [expr {$x0 + 63.3}] [expr {$rtop + 0.2}]
+    rect metal1 [expr {$x0 + 63.05}] [expr {$ry0 + 0.4}] [expr {$x0 + 66.3}] [expr {$ry0 + 1.2}]
+    rect metal1 [expr {$x0 + 66.05}] [expr {$rtop - 0.6}] [expr {$x0 + 69.3}] [expr {$rtop + 0.2}]
+    foreach {rxk} {59.9 68.9} {
+        rect metal1 [expr {$x0 + $rxk}] [expr {$ry0 + 0.1}] [expr {$x0 + $rxk + 0.6}] [expr {$ry0 + 2.0}]
+        rect via1 [expr {$x0 + $rxk + 0.15}] [expr {$ry0 + 0.6}] [expr {$x0 + $rxk + 0.45}] [expr {$ry0 + 1.5}]
+    }
+
+    # vgf end down to the bus
+    rect metal2 [expr {$x0 + 59.9}] [expr {$bus0 + 0.1}] [expr {$x0 + 60.5}] [expr {$ry0 + 2.0}]
+    rect via1 [expr {$x0 + 60.05}] [expr {$bus0 + 0.2}] [expr {$x0 + 60.35}] [expr {$bus1 - 0.2}]
+
+    # Mr end over to Mr's gate strap, under C1
+    rect metal2 [expr {$x0 + 68.9}] [expr {$y0 + 22.9}] [expr {$x0 + 69.5}] [expr {$ry0 + 2.0}]
+    rect metal2 [expr {$x0 + 68.9}] [expr {$y0 + 22.9}] [expr {$mx + 1.4}] [expr {$y0 + 23.5}]
+    rect metal2 [expr {$mx + 0.8}] [expr {$bus0 + 0.1}] [expr {$mx + 1.4}] [expr {$y0 + 23.5}]
+    rect via1 [expr {$mx + 0.95}] [expr {$bus0 + 0.2}] [expr {$mx + 1.25}] [expr {$bus1 - 0.2}]
 
     # DIVIDER
     # M4 sits between the M3 fingers. Even strips are the source (vss), odd strips the drain.

@@ -24,8 +24,8 @@ T {REPLICA} 640 -520 0 0 0.3 0.3 {}
 T {Mr sits at vref like Mf, so vgf sets Mf near 10 Mohm at zero bias.} 640 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -400 0 0 {name=M2 W=150 L=2.5 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -430 2 0 {name=l5 lab=vref}
-C {devices/lab_pin.sym} 680 -400 0 0 {name=l6 lab=vgf}
-C {devices/lab_pin.sym} 720 -370 2 0 {name=l7 lab=vgf}
+C {devices/lab_pin.sym} 680 -400 0 0 {name=l6 lab=vgfr}
+C {devices/lab_pin.sym} 720 -370 2 0 {name=l7 lab=vgfr}
 C {devices/lab_pin.sym} 720 -400 2 0 {name=l8 lab=vref}
 T {Mr, two Mf units at 3.3 nA each} 745 -395 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -260 0 0 {name=M4 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -47,3 +47,27 @@ T {2 pF to out: the Mf gates follow out during a pulse,
 so their gate capacitance leaves the CSA's load. vgf
 returns to the replica's level over about 16 us.} 1045 -395 0 0 0.2 0.2 {}
 T {vdd is not used by a device here. It is the n-well guard of the drawn row.} 240 -150 0 0 0.2 0.2 {}
+T {ISOLATION} 1400 -520 0 0 0.3 0.3 {}
+T {Mr's 3 pF of gate would hold vgf while out moves, and load the CSA through C1 and the
+Mf and copy gates. 200 kOhm lets vgf follow out above 100 kHz; the copies share vgf, so
+the pole-zero match does not depend on it.} 1400 -490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1460 -400 0 0 {name=R1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1460 -430 2 0 {name=lr1a lab=vgfr}
+C {devices/lab_pin.sym} 1460 -370 2 0 {name=lr1b lab=rs1}
+C {devices/lab_pin.sym} 1440 -400 0 0 {name=lr1c lab=vss}
+T {50 kOhm, one of four in series} 1485 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1660 -400 0 0 {name=R2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1660 -430 2 0 {name=lr2a lab=rs1}
+C {devices/lab_pin.sym} 1660 -370 2 0 {name=lr2b lab=rs2}
+C {devices/lab_pin.sym} 1640 -400 0 0 {name=lr2c lab=vss}
+T {as R1} 1685 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1860 -400 0 0 {name=R3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1860 -430 2 0 {name=lr3a lab=rs2}
+C {devices/lab_pin.sym} 1860 -370 2 0 {name=lr3b lab=rs3}
+C {devices/lab_pin.sym} 1840 -400 0 0 {name=lr3c lab=vss}
+T {as R1} 1885 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2060 -400 0 0 {name=R4 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2060 -430 2 0 {name=lr4a lab=rs3}
+C {devices/lab_pin.sym} 2060 -370 2 0 {name=lr4b lab=vgf}
+C {devices/lab_pin.sym} 2040 -400 0 0 {name=lr4c lab=vss}
+T {as R1} 2085 -405 0 0 0.2 0.2 {}
