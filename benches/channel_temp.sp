@@ -3,6 +3,7 @@ tilpz threshold set once at 27 C, hits at -20 C and 70 C
 .param cdet=10p ileak=1n ith=1u qcal=0 qhit=0 thit=3u
 .param b0=0 b1=0 b2=1 b3=1
 vdd vdd 0 {vdd}
+.include lib/channel.sp
 .include lib/fixture.sp
 
 * HITS
@@ -12,7 +13,7 @@ idet det 0 pwl(0 0 2u 0 2.001u 0.4u 2.01u 0.4u 2.011u 0
 
 .control
 set num_threads=1
-save v(out) v(tout) v(hit) i(vsense) v(xdut.xdisc.thr) v(xdut.vref)
+save v(out) v(tout) v(hit) i(vsense) v(xdut.xp.xdisc.thr) v(xdut.vref)
 .include lib/calibrate.ctl
 
 * THRESHOLD AT 1 fC, SET AT 27 C
@@ -21,7 +22,7 @@ let rth_kohm = 0
 let ith_amp = 0
 option temp=27
 op
-let rth_kohm = (v(xdut.xdisc.thr) - v(xdut.vref)) / 1u / 1k
+let rth_kohm = (v(xdut.xp.xdisc.thr) - v(xdut.vref)) / 1u / 1k
 destroy all
 tran 0.5n 3u 0 2n
 meas tran gain_base avg v(out) from=1.7u to=1.98u

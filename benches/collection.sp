@@ -3,6 +3,7 @@ tilpz charge collection with and without the detector
 .param cdet=10p ileak=1n ith=1u qcal=0 qhit=20f thit=3u
 .param b0=0 b1=0 b2=1 b3=1
 vdd vdd 0 {vdd}
+.include lib/channel.sp
 .include lib/fixture.sp
 
 * HIT

@@ -172,7 +172,11 @@ def loop_margin(run, loops):
 
 
 def csa_loop(run):
-    loop_margin(run, {"csa": True, "replica": False})
+    loop_margin(run, {"csa": True})
+
+
+def replica_loop(run):
+    loop_margin(run, {"replica": False})
 
 
 def shaper_loop(run):
@@ -276,6 +280,7 @@ BENCHES = {
     "startup": startup,
     "channel_temp": channel_temp,
     "decay": decay,
+    "replica_loop": replica_loop,
     "core_pz": core_pz,
     "tbuf": tbuf,
 }

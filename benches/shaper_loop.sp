@@ -4,14 +4,15 @@ tilpz shaper amplifier loop gains
 .param b0=0 b1=0 b2=1 b3=1
 .param ac_a1_in=0 ac_a1_out=0 ac_a2_in=0 ac_a2_out=0
 vdd vdd 0 {vdd}
+.include lib/channel.sp
 .include lib/fixture.sp
 idet det 0 0
 
 * LOOP PROBES
 * Unit currents into each end of an amplifier in turn, as for the CSA.
 ia1_in 0 xdut.vg1 dc 0 ac {ac_a1_in}
-ia1_out 0 xdut.xshaper.a1out dc 0 ac {ac_a1_out}
-ia2_in 0 xdut.xshaper.vg2 dc 0 ac {ac_a2_in}
+ia1_out 0 xdut.xp.xshaper.a1out dc 0 ac {ac_a1_out}
+ia2_in 0 xdut.xp.xshaper.vg2 dc 0 ac {ac_a2_in}
 ia2_out 0 out dc 0 ac {ac_a2_out}
 
 .control
@@ -24,7 +25,7 @@ alterparam ac_a1_in=1
 reset
 ac dec 20 1k 10g
 let a = v(xdut.vg1)
-let b = v(xdut.xshaper.a1out)
+let b = v(xdut.xp.xshaper.a1out)
 wrdata a1_input.txt a b
 destroy all
 
@@ -33,7 +34,7 @@ alterparam ac_a1_out=1
 reset
 ac dec 20 1k 10g
 let a = v(xdut.vg1)
-let b = v(xdut.xshaper.a1out)
+let b = v(xdut.xp.xshaper.a1out)
 wrdata a1_output.txt a b
 destroy all
 
@@ -41,7 +42,7 @@ alterparam ac_a1_out=0
 alterparam ac_a2_in=1
 reset
 ac dec 20 1k 10g
-let a = v(xdut.xshaper.vg2)
+let a = v(xdut.xp.xshaper.vg2)
 let b = v(out)
 wrdata a2_input.txt a b
 destroy all
@@ -50,7 +51,7 @@ alterparam ac_a2_in=0
 alterparam ac_a2_out=1
 reset
 ac dec 20 1k 10g
-let a = v(xdut.xshaper.vg2)
+let a = v(xdut.xp.xshaper.vg2)
 let b = v(out)
 wrdata a2_output.txt a b
 destroy all
@@ -62,7 +63,7 @@ alterparam ten_on=1
 alterparam ac_a2_in=1
 reset
 ac dec 20 1k 10g
-let a = v(xdut.xshaper.vg2)
+let a = v(xdut.xp.xshaper.vg2)
 let b = v(out)
 wrdata a2_on_input.txt a b
 destroy all
@@ -71,7 +72,7 @@ alterparam ac_a2_in=0
 alterparam ac_a2_out=1
 reset
 ac dec 20 1k 10g
-let a = v(xdut.xshaper.vg2)
+let a = v(xdut.xp.xshaper.vg2)
 let b = v(out)
 wrdata a2_on_output.txt a b
 .endc

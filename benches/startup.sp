@@ -1,8 +1,16 @@
-tilpz bias start-up on a 10 us supply ramp
+tilpz bias start-up and channel ready after a 10 us supply ramp
 .include ../spice/tilpz.spice
 .param cdet=10p ileak=1n ith=1u qcal=0 qhit=0 thit=3u
 .param b0=0 b1=0 b2=0 b3=0
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+
+* CHANNEL
+* As in the other benches, but with the core and the blocks around it placed here, so that the
+* core's supply current, which is the CSA's load and input current, has its own meter.
+xcore in csa_out vg1 vref ib_ref ib_fb vbp vcasp vcasn vdd_core 0 core
+vcore vdd vdd_core 0
+xp vdd 0 in tp_hi tp_lo sel ith c3 c2 c1 c0 hit out tout ten vg1 vref ib_ref ib_fb vbp vcasp vcasn periphery
+.nodeset v(xcore.vgf)=0.25
 .include lib/fixture.sp
 idet det 0 0
 
@@ -12,16 +20,16 @@ set num_threads=1
 * DC VALUES
 * The operating point takes the dc value of vdd, and the transient starts from zero.
 op
-let input_dc = @m.xdut.xcore.xcsa.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+let input_dc = i(vcore)
 let out_dc = v(out)
 print input_dc out_dc > ready_values.txt
 
 * RAMP
 * R1's own current is the core current of the bias, at this corner's resistance.
-save @r.xdut.xbias.xr1.rbody[i] @m.xdut.xcore.xcsa.xm1.msky130_fd_pr__nfet_01v8_lvt[id] v(out)
+save @r.xp.xbias.xr1.rbody[i] i(vcore) v(out)
 tran 20n 100u 0 50n uic
-let bias_current = -@r.xdut.xbias.xr1.rbody[i]
-let input_current = @m.xdut.xcore.xcsa.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+let bias_current = -@r.xp.xbias.xr1.rbody[i]
+let input_current = i(vcore)
 let output = v(out)
 set wr_singlescale
 set wr_vecnames

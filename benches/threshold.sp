@@ -3,6 +3,7 @@ tilpz threshold offset in charge at the common ith
 .param cdet=10p ileak=1n ith=1u qcal=0 qhit=0 thit=3u
 .param b0=0 b1=0 b2=1 b3=1
 vdd vdd 0 {vdd}
+.include lib/channel.sp
 .include lib/fixture.sp
 
 * HIT
@@ -13,7 +14,7 @@ idet det 0 pulse(0 {0.4u * (1 - pull)} 2u 1n 1n 9n 1)
 * to 150 mV below at 12 mV/us, with the detector quiet. That is slow against the comparator's
 * 20 ns delay. A DC sweep would do the same, but needs gmin stepping at each point near the trip.
 .param pull=0
-ipull xdut.xdisc.thr 0 pwl(0 {-6u * pull} 1u {-6u * pull} 26u {6u * pull})
+ipull xdut.xp.xdisc.thr 0 pwl(0 {-6u * pull} 1u {-6u * pull} 26u {6u * pull})
 
 .control
 set num_threads=1
@@ -30,7 +31,7 @@ destroy all
 * REFERENCE AT THE COMMON ith
 save all
 op
-let margin_common = v(xdut.xdisc.thr) - v(out)
+let margin_common = v(xdut.xp.xdisc.thr) - v(out)
 let vdd = v(vdd)
 print margin_common vdd > threshold_values.txt
 destroy all
@@ -38,9 +39,9 @@ destroy all
 * WHERE HITS START
 alterparam pull=1
 reset
-save v(xdut.xdisc.thr) v(out) v(hit)
+save v(xdut.xp.xdisc.thr) v(out) v(hit)
 tran 5n 26u 0 10n
-let margin = v(xdut.xdisc.thr) - v(out)
+let margin = v(xdut.xp.xdisc.thr) - v(out)
 wrdata sweep.txt margin v(hit)
 .endc
 .end

@@ -3,6 +3,7 @@ tilpz undershoot after a 20 fC hit from the detector
 .param cdet=10p ileak=1n ith=4u qcal=0 qhit=0 thit=3u
 .param b0=0 b1=0 b2=1 b3=1
 vdd vdd 0 {vdd}
+.include lib/channel.sp
 .include lib/fixture.sp
 
 * HIT

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each note gives what was seen, its cause and the fix. They come from hand runs of single
-blocks and from the channel benches, all on the schematic netlists; nothing is extracted yet.
+blocks and from the channel benches, on the schematic netlists unless a note names the
+extracted core.
 
 vref offset from single-finger replica devices
   The vref replica sat about 2 mV away from the CSA input, which alone used the whole
@@ -108,17 +109,6 @@ Comparator kickback on out
   of 10 and 18%; 60 kOhm leaves at most 6.8%. The lighter load on out then took A2's phase
   margin to 53 degrees at ff_cold, and its Miller capacitor went from 0.35 to 0.45 pF.
 
-Charge collection with the detector (open)
-  With calibration, the peak with 10 pF on in was 95.4% of the peak without it at tt and
-  91.5% at ss_cold, against 97%. Cause: ballistic deficit. The CSA settles with a time
-  constant near 16 ns with 10 pF, because its output carries Cpz, Cf, the wells and the Mf
-  gates (about 5.7 pF), and the op-amps' delays make calibration choose short RC codes.
-  Attempt 1: the 2 pF capacitor on vgf returns to out in place of vss, so the Mf gates follow
-  out during a pulse and leave the CSA's load. The pole-zero match does not depend on vgf's
-  dynamics, because the copies share Mf's gate and source. Collection rose by about 1%,
-  to 96.3% at tt and 92.6% at ss_cold.
-  Not met yet, and listed in signoff/pending.
-
 Test buffer too slow as a plain source follower
   A PMOS LVT follower with a current source from vdd added 2.0 ns to the peak with 10 pF on
   tout even at 350 uA and W 1000 um, because the delay is about C/gm and 10 pF asks for near
@@ -146,6 +136,130 @@ Comparator input pair out of saturation at fs_hot and ff_hot
 
 A bench parameter that signoff cannot raise
   shaper_loop run with --at ten=1 gave the same phase margin as with ten low. Cause: signoff
-  writes its parameters ahead of the deck, and the deck's own .param ten=0 came later and won.
+  writes its parameters ahead of the deck, and the fixture's own .param came later and won.
   Fix: shaper_loop runs A2's loop a second time with ten high itself, and pm_deg is the lowest
   of the three loops.
+
+Gain collapse when hot with fast NMOS
+  At fs_hot (and at ff with 1.98 V, 70 C, passives low) the channel gain fell to 3 to 6 mV/fC,
+  out's baseline sat above the 1 fC threshold and the channel bench missed every hit. Cause:
+  A2's PMOS pair had 29 mV across it, because its nfet_01v8 mirror loads at L 4 um needed
+  0.82 V of gate drive with the inputs at vref. A1's pair had about 0.14 V. The DC table
+  checked the tail device only. Fix: both op-amps' mirror loads are nfet_01v8_lvt at L 0.5 um
+  with res_high_po source resistors (60 to 70 mV), which hold the mirror node at 0.55 to 0.60
+  V, and each output stage runs at its loads' current density. Every pair now keeps at least
+  0.125 V of its own (fs_hot), recorded in doc/dc_table.rst.
+
+Trim range spent at the slow corners
+  Calibration picked code 0 at ss_hot, ss_cold, sf_cold and tt with passives high, and code 0
+  still peaked at 105 ns at fs_hot. Cause: A1 and A2 added 33 to 47 ns, so the shaper's own
+  RC had to fall to 45 to 67% of nominal. Fix: faster loops (crossovers 44 and 43 MHz at tt,
+  from 31.6 and 25 MHz) and a code table derived with fs_hot included, 0.43 to 1.40 of 100 ns
+  in 8.2% steps. Calibration now picks codes 3 to 13 at every corner and crossing.
+
+Slow power-up
+  After the 10 us ramp the CSA current reached 1% of its DC value only 179 us later at tt and
+  259 us at ss_cold. Cause: the vbp filter's gate capacitors sit on vdd, so the ramp lifted the
+  load's gate with the supply and the filter had to discharge through 2.4 Mohm; the vref
+  filter alone needs about 46 us. Fix: the bias makes boot, high until about 15 us after its
+  core starts, which closes a transmission gate across each filter's series string (vbp,
+  vcasp, vcasn, vref, ib1, ib2). Charge injection at release was at most 0.4 mV on every node
+  in hand runs at the five locked corners.
+
+CSA latched at the rail during power-up at ss_cold
+  With the bypasses, the CSA still sat at the rail 100 us after the ramp at ss_cold. Cause:
+  C1, 2 pF from vgf to out, lifted vgf with out, so Mf stayed off, and the 6.7 nA that sets vgf
+  could not pull it down for milliseconds. Fix: ib_fb carries 10 uA more while the boot timer's
+  capacitor is low, and stops at about half the boot time so that it does not load vref.
+
+Decay time constant too long
+  The CSA's decay time constant with 1 nA of leakage was 7.3 us at tt (6.6 us in the core's
+  own decay bench) against "near 5 us". Cause: Mr ran at 5 nA. Fix: fbres divides ib_fb by 15
+  in place of 20, so Mr runs at 6.7 nA; the decay bench gives 5.0 us on the schematic and 5.5
+  to 5.7 us on the extracted core, where the wiring and Mf's drain junction add about 10% to Cf.
+
+Charge collection with the detector
+  With calibration, the peak with 10 pF on in was 96.3% of the peak without it at tt, 94.2% at
+  ss_hot and 92.6% at ss_cold, against 97%. Four attempts were made:
+
+  - The 2 pF capacitor on vgf returned to out in place of vss, so the Mf gates follow out
+    during a pulse: about +1%, 96.3% at tt and 92.6% at ss_cold.
+  - Three pole-zero copies in place of six (Cpz 1.5 pF, Csh 0.3 pF, Rsh 333 kOhm), which halves
+    the Cpz on the CSA's output: 98.1% at tt, 97.1% at ss_hot, 96.6% at ss_cold with the old
+    op-amps.
+  - Faster op-amps, so that calibration picks longer RC codes (trim range note above): 98.1%
+    at tt and 97.4 to 97.7% at the slow corners on the schematic, 97.05 to 97.84% on the
+    extracted core.
+  - 200 kOhm between Mr and vgf, so that Mr's 3 pF of gate leaves the CSA's load: the CSA's
+    settling time constant with 10 pF fell from 14.0 to 10.4 ns at tt, but collection moved by
+    less than 0.3% either way (fs_hot +0.29%, tt -0.16% on the extracted core). Runs with 5, 10
+    and 20 pF of detector give losses of 1.0, 2.1 and 5.5%: at 10 pF the loss grows about in
+    proportion to the detector, so it is set by the CSA's loop gain near 1 MHz (about 60 dB),
+    not by its settling alone. Raising vcasn or lengthening the NMOS cascode did not help.
+
+  Met at every locked corner on the extracted core, with the least margin at ss_hot.
+
+No operating point at some corners
+  With the new bias and comparator, the power bench at ss_cold gave 5 uW: Newton, gmin
+  stepping and source stepping all failed, and ngspice's fallback, a 10 us transient, stopped
+  half way through the start-up. Cause: vgf, fed by a few nA, and the filters' strings leave
+  high-impedance nodes that the solver cannot place from ground. Fix: the benches give vgf a
+  first guess of 0.25 V, and where Newton still fails ngspice's fallback ramps the supplies
+  over 20 us and runs 400 us, as the power-up that the startup bench checks.
+
+Calibration through the test buffer picked the next code
+  Calibrating on tout picked code 6 at tt where a calibration on out picked 7, 2.3 ns apart.
+  Cause: the buffer delays the peak by 1.2 ns and the codes are 4 to 8 ns apart, so any peak
+  near the middle of two codes tips over. Fix: through the buffer the calibration aims at
+  100 ns plus the buffer's delay at tt, 101.2 ns; both calibrations then pick the same code.
+
+Calibration read its peak on a 0.5 ns grid
+  An ideal CR-RC case that peaks 1.2 ns later on tout read only 1.0 ns later. Cause: the trial
+  transients were written every 0.5 ns, and a broad peak's maximum falls on either of two
+  points. Fix: the trials are written every 0.1 ns with the internal step held to 0.5 ns, so
+  they take no longer.
+
+Extracted core six times slower to simulate
+  The collection bench took 3 min 55 s at tt on the extracted core against 36 s on the
+  schematic. Causes: the calibration's first fix above wrote its trials every 0.1 ns without a
+  maximum step, which forced 0.1 ns steps, and Magic extracts every finger as its own device
+  (291 in core). Fix: the internal step of the trials is bounded at 0.5 ns, and the benches
+  simulate a copy of the extracted netlist with parallel fingers merged and every capacitor
+  kept (tools/merge_fingers.py): 45 s.
+
+Planted layout fault not seen by the undershoot row
+  A Cpz unit left unconnected gave no undershoot in the core's pole-zero bench, only a
+  positive tail of 0.4%. Cause: two Cpz units against three copies over-compensate, which
+  leaves a tail of the other sign, while the stage-1 step falls by a third. Fix: the core's
+  own gain row (20 to 35 mV/fC at a fixed code) catches it at every corner.
+
+Threshold stuck high at 70 C with a threshold set at 27 C
+  With the first shaper, the channel bench with ith set at 27 C and run at 70 C at tt kept hit
+  high and missed every hit. Cause: A2's headroom when hot (the first note above) moved out's
+  baseline. Fix: the new op-amps; the own row threshold_temperature now runs at every corner.
+
+Bias core halved
+  Cutting the bias core to 5 uA a branch raised ENC by 12 e at tt (710 e at ss_hot), and a
+  first filter on the sinks' gates slowed start-up at ss_cold from 3.1 to 9.9 us, while a
+  lighter one let the ss_cold operating point fall back to a transient one. Fix: a 3.4 pF
+  filter on the sinks' gates through two triode devices, which puts ENC below its old value.
+
+Boot trigger current and a weak bypass
+  The boot trigger drew about 50 uA while its input crossed the threshold (fix: L 2), and the
+  standard-Vt bypass on vcasn conducted too little at 1.62 V, so vcasn lagged 4 mV at release
+  (fix: LVT transmission gates).
+
+A2 slewing at ss_cold
+  With A2's output stage cut to 24 uA, collection fell to 76% at ss_cold and vg2 left its
+  virtual ground by 120 mV. Cause: the output stage must source R2's current as well as its
+  load. Fix: back to 36 uA, with the power found in other currents.
+
+A2 pair too large
+  A2's pair at W 200, L 3 (600 um2) took its loop to 15 MHz with 43 degrees. Cause: the pair
+  capacitance at vg2 and R2 put a pole in the feedback. Fix: 480 um2 (W 240, L 2), and an output
+  device without a source resistor.
+
+A1 systematic offset
+  Without a source resistor on A1's output device, vg1 - vref reached -1.0 mV at fs_hot and
+  ff_hot, half of the 2 mV pole-zero budget. Fix: the output device at the loads' current
+  density with its own resistor: +0.2 to +0.3 mV.

@@ -1,6 +1,13 @@
-* One readout channel: core, shaper, comparator, test buffer, bias and injector.
+* One readout channel: the drawn core and the blocks around it.
 .subckt tilpz vdd vss in tp_hi tp_lo inj_sel ith tp_code[3] tp_code[2] tp_code[1] tp_code[0] hit out tout ten
 xcore in csa_out vg1 vref ib_ref ib_fb vbp vcasp vcasn vdd vss core
+xp vdd vss in tp_hi tp_lo inj_sel ith tp_code[3] tp_code[2] tp_code[1] tp_code[0] hit out tout ten
++ vg1 vref ib_ref ib_fb vbp vcasp vcasn periphery
+.ends tilpz
+
+* Shaper, comparator, test buffer, bias and injector.
+.subckt periphery vdd vss in tp_hi tp_lo inj_sel ith tp_code[3] tp_code[2] tp_code[1] tp_code[0] hit out tout ten
++ vg1 vref ib_ref ib_fb vbp vcasp vcasn
 xshaper vg1 out vref tp_code[3] tp_code[2] tp_code[1] tp_code[0] ib1 ib2 boot vdd vss shaper
 xdisc out vref ith hit ib_disc vdd vss disc
 xtbuf out tout ten ib_tbuf vdd vss tbuf
@@ -24,4 +31,4 @@ cw_ib2 ib2 vss 50f
 cw_ib_disc ib_disc vss 50f
 cw_ib_tbuf ib_tbuf vss 50f
 cw_boot boot vss 20f
-.ends tilpz
+.ends periphery

@@ -26,6 +26,7 @@ CROSSINGS = ["sf_cold", "ff_hot", "tt_passives_high", "tt_passives_low"]
 CHANNEL = """
 vdd vdd 0 {vdd}
 .param cdet=10p ileak=1n ith=1u qcal=0 qhit=0 thit=3u b0=0 b1=0 b2=1 b3=1
+.include %(channel)s
 .include %(fixture)s
 idet det 0 pulse(0 0.4u 0.4u 1n 1n 9n 1)
 .control
@@ -79,8 +80,9 @@ def collection(corner):
 
 def point(corner):
     fixture = os.path.join(corners.ROOT, "benches", "lib", "fixture.sp")
+    channel = os.path.join(corners.ROOT, "benches", "lib", "channel.sp")
     calibrate = os.path.join(corners.ROOT, "benches", "lib", "calibrate.ctl")
-    texts = corners.run("tilpz hit after calibration", corner, CHANNEL % {"fixture": fixture, "calibrate": calibrate},
+    texts = corners.run("tilpz hit after calibration", corner, CHANNEL % {"channel": channel, "fixture": fixture, "calibrate": calibrate},
                         ["code.txt", "hit.txt"])
     code = int(round(read(texts["code.txt"], "code")))
     with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as handle:

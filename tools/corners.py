@@ -71,7 +71,14 @@ def run(title, corner, body, outputs, timeout=900):
     deck = os.path.join(folder, "run.sp")
     with open(deck, "w") as handle:
         handle.write("%s\n%s%s%s\n.end\n" % (title, header(corner), netlists(), body))
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=timeout)
+
+    # The same start-up settings as the signoff runs: the kit's compatibility mode, and a
+    # long transient where Newton finds no operating point.
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set ngbehavior=hsa\nset ng_nomodcheck\noptran 1 1 1 1u 3m 0\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=timeout,
+                            env=environment)
     log = result.stdout + result.stderr
     if result.returncode != 0 or "error" in log.lower() and "no error" not in log.lower():
         bad = [line for line in log.splitlines() if "error" in line.lower()]

@@ -16,6 +16,7 @@ CORNER = "tt"
 BODY = """
 vdd vdd 0 {vdd}
 .param cdet=10p ileak=1n ith=1u qcal=0 qhit=0 thit=3u b0=%(b0)d b1=%(b1)d b2=%(b2)d b3=%(b3)d
+.include %(channel)s
 .include %(fixture)s
 idet det 0 pulse(0 0.4u 2u 1n 1n 9n 1)
 .control
@@ -31,7 +32,8 @@ wrdata sweep.txt v(out) i(vsense)
 
 def point(code):
     bits = {"b%d" % bit: (code >> bit) & 1 for bit in range(4)}
-    body = BODY % dict(bits, fixture=os.path.join(corners.ROOT, "benches", "lib", "fixture.sp"))
+    body = BODY % dict(bits, channel=os.path.join(corners.ROOT, "benches", "lib", "channel.sp"),
+                       fixture=os.path.join(corners.ROOT, "benches", "lib", "fixture.sp"))
     text = corners.run("tilpz peaking code %d" % code, CORNER, body, ["sweep.txt"])["sweep.txt"]
     path = os.path.join(os.path.dirname(os.path.abspath(__file__)), ".sweep_%d.txt" % code)
     with open(path, "w") as handle:

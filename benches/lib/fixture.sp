@@ -1,6 +1,3 @@
-* CHANNEL
-xdut vdd 0 in tp_hi tp_lo sel ith c3 c2 c1 c0 hit out tout ten tilpz
-
 * DETECTOR
 * The strip collects electrons, so its current leaves the input node.
 cdet in 0 {cdet}
@@ -39,9 +36,3 @@ chit hit 0 5f
 cprobe tout 0 10p
 vten ten_src 0 {ten_on * vdd}
 rten ten_src ten 1k
-
-* OPERATING POINT
-* Mf's gate vgf is fed by a few nA, and from ground the solver finds no operating point at
-* some corners. A first guess near its level steers it; the startup bench shows the real
-* power-up.
-.nodeset v(xdut.xcore.vgf)=0.25
