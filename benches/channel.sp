@@ -23,6 +23,7 @@ let ith_amp = 0
 op
 let rth_kohm = (v(xdut.xp.xdisc.thr) - v(xdut.vref)) / 1u / 1k
 destroy all
+reset
 tran 0.5n 3u 0 2n
 meas tran gain_base avg v(out) from=1.7u to=1.98u
 meas tran gain_top max v(out) from=2u to=3u

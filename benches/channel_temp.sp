@@ -24,6 +24,8 @@ option temp=27
 op
 let rth_kohm = (v(xdut.xp.xdisc.thr) - v(xdut.vref)) / 1u / 1k
 destroy all
+reset
+option temp=27
 tran 0.5n 3u 0 2n
 meas tran gain_base avg v(out) from=1.7u to=1.98u
 meas tran gain_top max v(out) from=2u to=3u
@@ -41,6 +43,7 @@ option temp=-20
 tran 0.5n 11u 0 2n
 wrdata channel_cold.txt v(out) v(hit) i(vsense)
 destroy all
+reset
 option temp=70
 tran 0.5n 11u 0 2n
 wrdata channel_hot.txt v(out) v(hit) i(vsense)

@@ -25,6 +25,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata gain.txt v(out) i(vsense)
 destroy all
+reset
 
 noise v(out) idet dec 20 1k 1g 1
 setplot noise2

@@ -39,6 +39,7 @@ let off_supply_a = -i(vdd_copy)
 let channel_off_a = -i(vdd)
 print off_supply_a channel_off_a > tbuf_supply.txt
 destroy all
+reset
 ac dec 10 1meg 100meg
 wrdata tbuf_off.txt v(probe_pin) i(vprobe_sense)
 destroy all
@@ -51,11 +52,13 @@ let on_supply_a = -i(vdd_copy)
 let channel_on_a = -i(vdd)
 print on_supply_a channel_on_a >> tbuf_supply.txt
 destroy all
+reset
 ac dec 10 1meg 100meg
 wrdata tbuf_on.txt v(probe_pin) i(vprobe_sense)
 destroy all
 
 * DELAY
+reset
 save v(out) v(tout) i(vsense)
 tran 0.2n 3u 0 0.2n
 wrdata tbuf.txt v(out) v(tout) i(vsense)

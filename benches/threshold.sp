@@ -29,6 +29,7 @@ wrdata gain.txt v(out) i(vsense)
 destroy all
 
 * REFERENCE AT THE COMMON ith
+reset
 save all
 op
 let margin_common = v(xdut.xp.xdisc.thr) - v(out)

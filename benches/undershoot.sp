@@ -20,6 +20,7 @@ let in_vg1_mv = (v(in) - v(xdut.vg1)) * 1e3
 print in_vg1_mv
 destroy all
 
+reset
 save v(out) i(vsense)
 tran 1n 28u 0 10n
 set wr_singlescale
