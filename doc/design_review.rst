@@ -1,10 +1,14 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it, in three
-passes (ordinary operation, limits and mode changes, budgets), and later in a second read of
-the plan and the specification. Each finding below was worked by hand; none came from a
-simulation. The last column names the test or run that covers it now, or says "not yet" and why.
+The plan was read against the specification by reviewers who had no part in it: in three
+passes before the first schematic (ordinary operation, limits and mode changes, budgets, rows
+1 to 10), in a read of the first schematic's cases (rows 11 to 14), in a read of the plan after
+first light with the measured figures beside it (rows 15 to 20), and in a read of the changes
+proposed after it (three pole-zero copies, filters with a boot bypass, the test buffer; rows 21
+to 28). The first three reads worked by hand; the last also ran operating points and .noise on
+the schematic. The last column names the test or run that covers each row now, or says "not
+yet" and why.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +31,8 @@ simulation. The last column names the test or run that covers it now, or says "n
      - Peaking time above 120 ns at the slow corners, because the RC product is 30% high there
        and the amplifiers add 15 to 40 ns; the old lowest trim code could not reach 100 ns.
      - Serious
-     - tp_code[3:0] spans 0.45 to 1.2 of a 100 ns RC product in steps under 7%, one code
-       table (doc/trim.rst), and calibration with the detector connected.
+     - A trimmed RC product, one code table (doc/trim.rst), and calibration with the detector
+       connected. The table has since been widened (row 16).
      - peaking row at every corner after calibration; the trim sweep at tt
        (doc/trim_sweep.rst), where a swapped code bit shows as a step out of order.
    * - 3
@@ -36,32 +40,32 @@ simulation. The last column names the test or run that covers it now, or says "n
        small LVT pairs give 0.77 fC of threshold spread.
      - Serious
      - pfet_01v8_lvt pairs of at least 300 um2 each, pair capacitance in the phase margin.
-     - DC table tail headroom at four corners and two crossings; threshold_spread (30 samples);
-       shaper_stability; function at ss_cold. The crossing run at the slow-P skew is the
-       sf_cold column of the DC table only; its transient benches are not run yet.
+     - DC table (doc/dc_table.rst) headroom rows at five corners and four crossings;
+       threshold_spread (30 samples); shaper_stability; function at every corner; the crossing
+       runs (doc/crossings.rst).
    * - 4
      - A threshold set as an absolute voltage does not follow the baseline (-0.9 mV/K): stuck
        high at -20 C, 2 fC hits missed at 70 C.
      - Serious
      - The comparator reference is vref + ith Rth, with ith a current pin. The sequencer counts
        rising edges inside its window and flags a hit already high when the window opens.
-     - function row at every corner (the channel bench sets ith once from the 1 fC
-       calibration). The run with ith fixed at 27 C across temperature, and the logic bench's
-       stuck-high case, are not yet built (the sequencer is not built).
+     - function row at every corner; the own row threshold_temperature (ith set once at
+       27 C, hits at -20 and 70 C, at every corner). The logic bench's stuck-high case is not
+       yet built (the sequencer is not built).
    * - 5
      - The start-up figure had no value for a working bias: a beta multiplier starts before the
        ramp ends, and at ss_cold its current is only 0.66 to 0.76 of typical.
      - Serious
      - Time from the end of the ramp until the current last enters 10% of its own value at
        100 us, 0 if settled during the ramp, no figure below a third of the typical value.
-     - startup row at every corner. The planted fault that removes the start-up leg is not
-       yet built.
+     - startup row at every corner, and the planted fault fault_circuit_startup, which
+       removes the start-up leg.
    * - 6
      - Mf's gate bias near or below ground with pfet_01v8, near 0 V with LVT at ss_cold.
      - Serious
      - pfet_01v8_lvt Mf with W/L at least 30, and a vgf budget of 0.1 V at every corner and
        crossing.
-     - DC table (vgf at four corners and the sf and fs crossings).
+     - DC table (vgf at five corners and four crossings).
    * - 7
      - A diode-connected vref copy sits 4 to 10 mV away from the CSA input, and each mV costs
        about 1.2% of pole-zero ratio.
@@ -78,8 +82,8 @@ simulation. The last column names the test or run that covers it now, or says "n
      - Leakage shortens the decay, and small LVT units mismatch by 5.7 to 6.8%.
      - Minor
      - Mf units of at least 180 um2; pole-zero budget restated.
-     - undershoot rows at every corner. The 30-sample mismatch run of the undershoot bench is
-       not yet run.
+     - undershoot rows at every corner, and the own row undershoot_mismatch (every one of
+       30 fixed-seed samples at tt within 1%).
    * - 10
      - The peak gain follows the MIM corner (22.2 mV/fC at the cap-high corners).
      - Minor
@@ -117,5 +121,98 @@ simulation. The last column names the test or run that covers it now, or says "n
      - Serious
      - A test buffer from out to its own pin, enabled for calibration, with a stated maximum
        load; calibration and A2's phase margin run with it loaded.
-     - Not yet: no test buffer is built. The benches calibrate on out loaded only by the
-       comparator and wiring, as in use. Listed in signoff/pending.
+     - tbuf is built. The benches calibrate through tout with 10 pF on it and measure on out
+       with ten low; own rows tbuf_delay, tbuf_off_load, tbuf_off_current and
+       tbuf_calibration; shaper_loop with the buffer on.
+   * - 15
+     - Collection misses 97% at tt and at every slow corner: the CSA settles in 16 ns with
+       10 pF while calibration leaves the shaper's own RC at 45 to 67 ns.
+     - Serious
+     - Unload csa_out: three pole-zero copies (Cpz 1.5 pF, Csh 0.3 pF, Rsh 333 kOhm); faster
+       A1 and A2 so that calibration picks longer RC codes.
+     - collection row at five corners on the extracted core; the collection table
+       (doc/collection.rst, make collection_table); csa_stability at 0 and 10 pF.
+   * - 16
+     - The 4-bit table cannot keep every calibrated code within 1 to 14: code 0 would have to
+       sit near 0.40 of nominal and code 14 then reaches only 1.0.
+     - Serious
+     - Derive the table after the speed fix, over fs_hot too, and widen it (0.43 to 1.40 of
+       100 ns in 8.2% steps).
+     - own row calibrated_code at every corner; the crossing runs (doc/crossings.rst).
+   * - 17
+     - The channel is not ready 50 us after power-up: the CSA load's gate filter rises with
+       the supply, the CSA is off for about 190 us at ss_cold, and the vref filter needs 46 us.
+     - Serious
+     - Bypass every filter while the bias starts (boot), with charge injection under 1 mV.
+     - own row ready at every corner (startup bench).
+   * - 18
+     - At fs_hot A2's pair has 29 mV across it, because its L 4 um mirror loads need 0.82 V;
+       the gain falls to 3 mV/fC.
+     - Serious
+     - Mirror loads that need well under 0.65 V, second stages at the same density, the same
+       check on A1, the comparator and tbuf.
+     - DC table rows of each pair's own headroom at five corners and four crossings; every row
+       at fs_hot.
+   * - 19
+     - tbuf had no bias and calibrated a different node.
+     - Minor
+     - ib_tbuf from the bias, on only while ten is high; calibration through tbuf into 10 pF; a
+       row holds out's peaking to within 3 ns of a calibration on out.
+     - own rows tbuf_calibration and tbuf_delay, tbuf_off_load, tbuf_off_current;
+       shaper_loop with the buffer on.
+   * - 20
+     - The power and ENC budgets were stale.
+     - Minor
+     - Restate both from measured figures.
+     - power and enc rows; the README's budget table.
+   * - 21
+     - A1's pair has 19 mV short of its 0.1 V at fs_hot, while its loads already pass a
+       "W/L well above 5" rule.
+     - Serious
+     - State the rule as the load's gate voltage (about 0.6 V at most), and carry the load noise
+       in the ENC ledger.
+     - DC table pair rows (A1 and A2 at fs_hot and ff_hot); enc at every corner.
+   * - 22
+     - ib1 and ib2 filters built like vbp's would settle in about 22 ms at fs_hot (gates 0.5
+       to 0.85 V below vdd) and have no bypass.
+     - Serious
+     - pfet triode filters with gates at vss, near 1 us, bypassed by boot.
+     - own row ready at every corner.
+   * - 23
+     - Calibrating through tout moves out's peaking by a whole code step whenever the
+       buffer's delay tips the choice.
+     - Serious
+     - Aim at 100 ns plus the buffer's delay at tt through tout, and read each trial's peak
+       time as the vertex of a parabola rather than the largest of samples 0.1 ns apart, whose
+       jitter of a few tenths of a ns had tipped tt and fs_hot by a whole step.
+     - own row tbuf_calibration at every corner.
+   * - 24
+     - Collection at ss_cold still misses with three copies (96.6%), and 148 uW is left for the
+       CSA and the faster op-amps together.
+     - Serious
+     - Run collection at all five corners before adopting three copies; raise the CSA's speed.
+     - collection row at five corners on the extracted core; doc/collection.rst.
+   * - 25
+     - The ENC ledger treated Rsh as removable and under-counted it (154 e for the whole
+       string at tt, fixed by the time constant, N and the stage gain).
+     - Minor
+     - Restate the ledger; filter the bias devices that feed ib1 and ib2.
+     - enc at every corner; the noise bench's contributor list.
+   * - 26
+     - The test buffer needs about 0.5 mA as a plain follower to make 2 ns into 10 pF.
+     - Minor
+     - Size ib_tbuf for it.
+     - tbuf_delay at every corner (the buffer became a looped follower at about 220 uA).
+   * - 27
+     - Moving the vbp and vcasp capacitors into the bias block references the CSA load's gate
+       to a distant vdd.
+     - Minor
+     - Keep the filter capacitors in csa on its own vdd; only the strings and bypass switches
+       move.
+     - The drawn core holds the capacitors (LVS of core against its schematic).
+   * - 28
+     - Units of five fingers cannot be split into equal halves for a common centroid; the pz
+       schematic held two dummy capacitors where the array needs five.
+     - Minor
+     - nf = 6 on Mf, the copies and the dummies, nf = 12 on Mr; five dummy units.
+     - The drawn core (layout/core.tcl) and its LVS; core_pz_undershoot and core_gain.

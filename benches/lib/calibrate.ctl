@@ -43,8 +43,16 @@ while cal_step < 6
   alterparam qcal = 4f
   reset
   tran 0.1n 1.4u 0 0.5n
+
+  * The peak's top is flat within the step's jitter, so its time is the vertex of a parabola
+  * through the largest sample and the points 5 ns either side.
   meas tran cal_peak max_at v($cal_node) from=1u to=1.4u
-  let cal_tp = cal_peak - 1.001u
+  meas tran cal_y0 max v($cal_node) from=1u to=1.4u
+  let cal_tl = cal_peak - 5n
+  let cal_tr = cal_peak + 5n
+  meas tran cal_yl find v($cal_node) at=$&cal_tl
+  meas tran cal_yr find v($cal_node) at=$&cal_tr
+  let cal_tp = cal_peak - 1.001u + 2.5n * (cal_yl - cal_yr) / (cal_yl - 2 * cal_y0 + cal_yr)
   if cal_step < 4
     if cal_tp < cal_target
       let cal_low = cal_code + 1
