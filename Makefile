@@ -1,6 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 LEAVES := csa fbres pz shaper disc tbuf bias inj
 CELLS := core shaper disc tbuf bias inj
@@ -12,7 +13,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 .SECONDARY:
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout channel check test signoff pending dctable crossings collection_table trimsweep trimtable clean
+.PHONY: all netlists layout channel check test signoff pending dctable crossings collection_table layout_png trimsweep trimtable clean
 
 all: channel
 
@@ -77,6 +78,9 @@ crossings: netlists
 collection_table: netlists
 	$(PYTHON) tools/collection_table.py > doc/collection.rst.new
 	mv doc/collection.rst.new doc/collection.rst
+
+layout_png: build/layout/core.gds
+	$(PYTHON_EXE) tools/layout_png.py build/layout/core.gds doc/core_layout.png
 
 trimsweep: netlists
 	$(PYTHON) tools/trimsweep.py > doc/trim_sweep.rst.new

@@ -263,3 +263,37 @@ A1 systematic offset
   Without a source resistor on A1's output device, vg1 - vref reached -1.0 mV at fs_hot and
   ff_hot, half of the 2 mV pole-zero budget. Fix: the output device at the loads' current
   density with its own resistor: +0.2 to +0.3 mV.
+
+A fallback operating point leaked into the next analysis
+  After ngspice had needed its transient fallback for one operating point, the next transient
+  of the same deck (undershoot at ss_cold, the 70 C run of the temperature bench at fs_hot and
+  ss_hot) started from every node at 0 V, and the figures came from a channel still powering
+  up. Fix: every deck resets the circuit before each analysis that follows another one.
+
+Device probes on the extracted core
+  The startup bench read the CSA's input current as the drain current of xcsa's M1, and the
+  CSA loop bench injected into the replica's inner node xcsa/cascr. On the extracted core the
+  devices are renumbered and the net is xcsa_cascr, so both benches failed (ngspice crashed on
+  the loop bench). Fix: the channel is a core and a periphery subcircuit, and the startup bench
+  places them itself with a meter on the core's supply, which carries exactly the CSA's load and
+  input current. The replica's loop moved to the core's own configuration, which always runs
+  the extracted netlist.
+
+Calibration through the buffer still tipped by a whole step
+  With the target at 100 ns plus the buffer's 1.2 ns, calibration through tout and on out
+  still picked different codes at tt and fs_hot on the extracted core (-5.1 and +5.0 ns). Cause:
+  each trial's peak time was the largest of samples written every 0.1 ns by linear
+  interpolation between steps of up to 0.5 ns, so a peak's time jittered by a few tenths of a
+  ns, about the margin between two codes' distances to the target. Three attempts:
+
+  - Target 100 ns through the buffer: -2.3 ns at tt, where the buffer's delay alone tipped the
+    choice.
+  - Target 101.2 ns: -5.1 ns at tt and +5.0 ns at fs_hot.
+  - A 5-bit table (32 codes in 3.9% steps, so that a tip moves out by less than 3 ns): met at
+    every locked corner, but the 32-tap strings and their off switches add about 1 ns of delay,
+    calibration then picks about 1% less RC, and collection at ss_hot fell from 97.06% to
+    96.92% on the extracted core. Not adopted.
+
+  Fix: the 4-bit table, with each trial's peak time taken as the vertex of a parabola through
+  the largest sample and the points 5 ns either side. Both calibrations now pick the same code
+  at every locked corner.
