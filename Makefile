@@ -51,7 +51,7 @@ build/layout/core.gds: layout/core.tcl
 	@test -s $@ || { echo "layout/core.tcl wrote no GDS"; tail -20 build/layout/core.log; exit 1; }
 
 # MAIN JOB
-channel: netlists
+channel: netlists layout
 	signoff sim signoff/tilpz.toml channel --corner tt
 
 # CHECKS

@@ -41,20 +41,22 @@ def single_hit(run, name):
 
 # BENCHES
 
-def undershoot(run):
-    time, out, t_hit, charge, _, height = single_hit(run, "undershoot.txt")
-    emit("undershoot_pct", measure.undershoot_pct(time, out, t_hit))
-    emit("tail_pct", measure.tail_pct(time, out, t_hit))
+def tail_figures(run, name, span):
+    """Undershoot, tail, peak and charge of the one hit in a table, over span after it."""
+    time, out, t_hit, charge, _, height = single_hit(run, name)
+    emit("undershoot_pct", measure.undershoot_pct(time, out, t_hit, span=span))
+    emit("tail_pct", measure.tail_pct(time, out, t_hit, span=span))
     emit("peak_mv", height * 1e3)
     emit("charge_fc", charge)
+    return height, charge
+
+
+def undershoot(run):
+    tail_figures(run, "undershoot.txt", 25e-6)
 
 
 def core_pz(run):
-    time, out, t_hit, charge, _, height = single_hit(run, "core_pz.txt")
-    emit("undershoot_pct", measure.undershoot_pct(time, out, t_hit, span=10e-6))
-    emit("tail_pct", measure.tail_pct(time, out, t_hit, span=10e-6))
-    emit("peak_mv", height * 1e3)
-    emit("charge_fc", charge)
+    height, charge = tail_figures(run, "core_pz.txt", 10e-6)
     emit("gain_mv_fc", height * 1e3 / charge)
 
 

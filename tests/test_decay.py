@@ -64,3 +64,36 @@ class DecayBench(unittest.TestCase):
     def test_missing_table_fails(self):
         with self.assertRaises(MeasureError):
             figures(post.decay, self.run)
+
+
+class CorePoleZero(unittest.TestCase):
+    def setUp(self):
+        self.run = tempfile.mkdtemp(prefix="tilpz_core_pz_")
+        self.addCleanup(shutil.rmtree, self.run)
+
+    def write(self, gain_mv_fc, tail):
+        # A 20 fC hit at 1 us, a CR-RC pulse of 100 ns, and a flat tail of the given share.
+        rows = []
+        t_hit, charge = 1e-6, 20e-15
+        for i in range(6001):
+            t = i * 2e-9
+            current = charge / 10e-9 if t_hit - 5e-9 < t <= t_hit + 5e-9 else 0.0
+            x = (t - t_hit) / 100e-9
+            height = gain_mv_fc * 1e-3 * 20
+            out = 0.5 + (height * (x * math.exp(1 - x) + tail * (1 - math.exp(-x))) if t > t_hit else 0.0)
+            rows.append((t, out, current))
+        write_table(os.path.join(self.run, "core_pz.txt"), ["time", "v(out)", "i(vsense)"], rows)
+
+    def test_gain_and_undershoot(self):
+        self.write(25.0, -0.02)
+        values = figures(post.core_pz, self.run)
+        self.assertAlmostEqual(values["gain_mv_fc"], 25.0, delta=0.5)
+        self.assertAlmostEqual(values["undershoot_pct"], 2.0, delta=0.3)
+        self.write(12.5, 0.01)
+        values = figures(post.core_pz, self.run)
+        self.assertAlmostEqual(values["gain_mv_fc"], 12.5, delta=0.3)
+        self.assertEqual(values["undershoot_pct"], 0)
+
+    def test_missing_table_fails(self):
+        with self.assertRaises(MeasureError):
+            figures(post.core_pz, self.run)

@@ -1,28 +1,34 @@
 # tilpz
 
 tilpz is one readout channel for a strip detector, on SKY130 at 1.8 V: a charge-sensitive
-amplifier (CSA), a pole-zero network, a two-stage CR-RC shaper with a 4-bit peaking-time trim
-and a continuous-time comparator, with its own bias and test-charge injector. Its main figure
-is the undershoot after a hit. The CSA discharges through a feedback PMOS (Mf), and six scaled
-copies of Mf, biased from the same replica and sitting in the same n-well, feed the shaper in
-parallel with six copies of the feedback capacitor. The shaper then sees exactly six times the
-detector current and no decay pole, so a hit leaves no undershoot and no rate-dependent
-baseline.
+amplifier (CSA), a pole-zero network, a two-stage CR-RC shaper with a 4-bit peaking-time trim,
+a continuous-time comparator and a test buffer, with its own bias and test-charge injector.
+Its main figure is the undershoot after a hit. The CSA discharges through a feedback PMOS
+(Mf), and three copies of Mf, biased from the same replica and sitting in the same n-well,
+feed the shaper in parallel with three copies of the feedback capacitor. The shaper then sees
+exactly three times the detector current and no decay pole, so a hit leaves no undershoot and
+no rate-dependent baseline.
 
 ```
-            Cf 0.5p                 6 Cf
+            Cf 0.5p                 3 Cf
          +---||---+               +---||---+
-         +--Mf----+               +--6 Mf--+     Csh || Rsh        C3 || R3
+         +--Mf----+               +--3 Mf--+     Csh || Rsh        C3 || R3
  in o----+--|>CSA-+--- csa_out ---+        +--vg1--|>A1--+--R2--vg2--|>A2--+--- out --|>disc--- hit
-  |      |                                                                 vref + ith Rth --'
- Cinj    fbres (Mf, replica Mr) --- vgf ---> pz copies        tp_code[3:0] trims Rsh, R2 and R3
-  |
- inj <--- tp_hi, tp_lo, inj_sel          bias: beta multiplier with start-up; vref: 1/20 CSA replica
+  |      |                                                                 |  vref + ith Rth --'
+ Cinj    fbres (Mf, replica Mr) --- vgf ---> pz copies                     +--|>tbuf--- tout (ten)
+  |                                                       tp_code[3:0] trims Rsh, R2 and R3
+ inj <--- tp_hi, tp_lo, inj_sel          bias: beta multiplier with start-up and boot; vref: 1/20 CSA replica
 ```
 
-Every block is transistors from the kit (sky130_fd_pr), simulated with junction areas and
-estimated wire loads. The core (csa, fbres, pz) is not drawn yet, so every figure below comes
-from the schematic.
+Every block is transistors from the kit (sky130_fd_pr). The core (csa, fbres and pz) is drawn
+in Magic by layout/core.tcl, passes the kit's DRC and LVS against its schematic, and the
+channel benches simulate its extracted netlist (capacitance only). The other blocks are
+simulated as schematics with junction areas and estimated wire loads.
+
+![Drawn core](doc/core_layout.png)
+
+doc/core_layout.png is written by tools/layout_png.py (make layout_png) from the GDS that
+layout/core.tcl draws.
 
 ## Pins
 
@@ -35,63 +41,86 @@ from the schematic.
 | ith | input | threshold current into the pin, 1 uA is about 1 fC (Rth 25 kOhm) |
 | tp_code[3:0] | input | peaking-time code, see doc/trim.rst |
 | tp_hi, tp_lo, inj_sel | input | injection: a falling step on tp_hi with inj_sel low injects -100 fF times the step; keep tp_hi and tp_lo between 0 and 0.6 V |
+| ten | input | test buffer enable, digital; low in use |
+| tout | output | copy of out plus one Vsg while ten is high, for a tester's 10 pF probe; pulled to vss while ten is low |
+
+A tester calibrates the peaking code through tout with ten high, aiming at 100 ns plus the
+buffer's delay at tt (1.2 ns), and the chip is then run with ten low.
 
 ## Results
 
-All values come from `signoff run signoff/tilpz.toml` on the schematic netlists of
-build/spice (run of 2026-12-22, ngspice 45, sky130A). The corners are tt (1.8 V, 27 C),
-ss_hot (1.62 V, 70 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C), with the resistor
-and capacitor corners of the kit that go with them. Benches that need the peaking code
-calibrate it first.
+All values come from `signoff run signoff/tilpz.toml` (run of 2026-12-23, ngspice 45,
+sky130A) with the extracted core and the other blocks as schematics, and from `signoff run
+signoff/core.toml` for the core's own rows. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V,
+70 C), ss_cold (1.62 V, -20 C), ff_cold (1.98 V, -20 C) and fs_hot (fast NMOS, slow PMOS,
+1.62 V, 70 C), with the resistor and capacitor corners of the kit that go with them. Benches
+that need the peaking code calibrate it first.
 
-| Row | Limit | tt | Worst, at | Met | Netlist |
-|---|---|---|---|---|---|
-| undershoot | at most 1% | 0% | 0.002%, ff_cold | yes | schematic |
-| undershoot_stretch | at most 0.3% | 0% | 0.002%, ff_cold | yes (stretch) | schematic |
-| threshold_spread | at most 0.5 fC sigma | 0.45 fC (30 samples at 1.62 V) | | yes | schematic |
-| collection | at least 97% | 96.3% | 92.6%, ss_cold | no (ff_cold only) | schematic |
-| peaking | 80 to 120 ns | 101.3 ns | 96.6 ns, ss_cold | yes | schematic |
-| enc | at most 700 e | 542 e | 659 e, ss_hot | yes | schematic |
-| enc_stretch | at most 500 e | 542 e | 659 e, ss_hot | no (stretch, ff_cold only) | schematic |
-| power | at most 1.4 mW, tt | 1.315 mW | | yes | schematic |
-| function_tt | 22.5 to 27.5 mV/fC, tt | 25.3 mV/fC | | yes | schematic |
-| function | 0 errors | 0 | 0 at every corner | yes | schematic |
-| csa_stability | at least 60 deg, 0 and 10 pF | 81.1 deg (0 pF) | 80.9 deg, ss_hot, 0 pF | yes | schematic |
-| shaper_stability | at least 60 deg | 71.1 deg | 65.6 deg, ff_cold | yes | schematic |
-| startup | 0 to 20 us | 0 us | 3.6 us, ss_cold | yes | schematic |
-| pz_match_at_ith (own row) | within 2 mV | -0.16 mV | -0.19 mV, ss_hot | yes | schematic |
-| selftest, model_agreement, selftest_model, logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | | | not built | |
+| Row | Limit | tt | Worst, at | Met |
+|---|---|---|---|---|
+| undershoot | at most 1% | 0% | 0.014%, fs_hot | yes |
+| undershoot_stretch | at most 0.3% | 0% | 0.014%, fs_hot | yes (stretch) |
+| threshold_spread | at most 0.5 fC sigma | 0.375 fC (30 samples at 1.62 V) | | yes |
+| collection | at least 97% | 97.68% | 97.06%, ss_hot | yes |
+| peaking | 80 to 120 ns | 97.5 ns | 97.5 ns, tt (all within 97.5 to 100.0) | yes |
+| enc | at most 700 e | 525 e | 658 e, fs_hot | yes |
+| enc_stretch | at most 500 e | 525 e | 658 e, fs_hot | no (stretch, ff_cold and ss_cold only) |
+| power | at most 1.4 mW, tt | 1.328 mW | | yes |
+| function_tt | 22.5 to 27.5 mV/fC, tt | 25.1 mV/fC | | yes |
+| function | 0 errors | 0 | 0 at every corner | yes |
+| csa_stability | at least 60 deg, 0 and 10 pF | 76.1 deg (0 pF) | 75.8 deg, ss_cold, 0 pF | yes |
+| shaper_stability | at least 60 deg | 75.0 deg | 72.2 deg, ff_cold | yes |
+| startup | 0 to 20 us | 1.1 us | 9.9 us, ss_cold | yes |
+| pz_match_at_ith (own) | within 2 mV | -0.07 mV | -0.42 mV, fs_hot | yes |
+| ready (own) | at most 50 us | 16.8 us | 47.3 us, fs_hot | yes |
+| calibrated_code (own) | 1 to 14 | 8 | 3 at fs_hot, 13 at ff_cold | yes |
+| tbuf_calibration (own) | within 3 ns | 0 ns | 0 ns at every corner | yes |
+| undershoot_mismatch (own) | at most 1%, every one of 30 samples at tt | | 0.25%, sample 10 | yes |
+| threshold_temperature (own) | 0 errors | 0 | 0 at every corner | yes |
+| tbuf_delay (own) | at most 2 ns | 1.22 ns | 1.74 ns, fs_hot | yes |
+| tbuf_off_load (own) | at most 50 fF | 2.4 fF | 2.7 fF, ss_hot | yes |
+| tbuf_off_current (own) | at most 10 nA | 0.13 nA | 4.8 nA, fs_hot | yes |
+| decay (core, own) | 4 to 6 us at tt | 5.38 us | | yes |
+| core_pz_undershoot (core, own) | at most 1% | 0% | | yes |
+| core_gain (core, own) | 20 to 35 mV/fC | | 21.9 mV/fC | yes |
+| replica_stability (core, own) | at least 60 deg | 88.6 deg | | yes |
+| selftest, model_agreement, selftest_model, logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | | | not built |
 
 "Worst" is the corner where the row comes nearest its limit. The channel gain follows the MIM
-corner, so each bench converts to charge with its own corner's gain.
+corner (21.3 to 29.4 mV/fC), so each bench converts to charge with its own corner's gain. The
+core's rows run on Magic's own extraction of core with the real bias block and the shaper
+around it; every figure above that a row of the specification judges on the extracted core
+(undershoot, collection, peaking) comes from the extracted core.
 
 ## Budgets
 
-| Quantity | Plan's estimate | Measured | Run |
+| Quantity | Plan | Measured | Run |
 |---|---|---|---|
-| Power at tt | 1.17 mW | 1.315 mW | power bench, schematic |
-| ENC with 10 pF | about 410 e (ss_hot) | 542 e at tt, 659 e at ss_hot | noise bench, schematic |
-| Supply current at tt | 650 uA | 700 uA | doc/dc_table.rst, schematic |
+| Power at tt | at most 1.4 mW | 1.328 mW | power bench, extracted core |
+| ENC with 10 pF | at most 700 e | 525 e at tt, 658 e at fs_hot | noise bench, extracted core |
+| CSA settling with 10 pF | at most 0.2 of the shaper's own RC | doc/collection.rst | make collection_table, schematic |
+| Headroom | 0.1 V on every pair and tail | doc/dc_table.rst | make dctable, schematic |
+| Ready after power-up | 50 us | 14 to 47 us | startup bench, extracted core |
 
-Power is above the estimate because the bias block draws about 70 uA against the 50 uA
-budgeted, and the op-amps' tails and output stages run above plan for speed and phase
-margin. ENC is above the estimate mainly because the input device gives about 410 e alone
-with its flicker noise; the noise bench prints the largest contributors after it (the CSA
-load, the op-amps' mirror loads and Rsh).
-
-Rows that are not met, or parts that are not built yet, are listed in signoff/pending with
-their measured values and reasons.
+At tt the CSA's input device gives 400 e, almost all of it channel thermal noise (a review of
+the first schematic put its flicker part near 20 e). The rest adds about 340 e in quadrature; the noise bench lists the
+largest: the CSA's PMOS load 143 e, A1's pair 104 and 83 e, the first segment of Rsh 104 e,
+A2's pair 79 and 76 e, and the source resistor of one of A1's mirror loads 69 e. At fs_hot Mf
+adds 154 e: there Mr runs near zero Vsg, Mf's decay falls to about 0.8 us (a decay-bench run
+on the schematic) and its shot noise grows with its current.
 
 ## Building and checking
 
-The project needs ngspice, xschem, Python 3, the sky130A PDK under `PDK_ROOT` (default
-/opt/pdk), and `signoff`, the sign-off command. signoff is a required tool: it runs the
-benches at every corner and judges each row of the specification. Only a run whose last line
-is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on the pending list.
+The project needs ngspice, xschem, Magic, netgen, KLayout's Python module (in $PYTHON_EXE, for
+the layout picture only), Python 3, the sky130A PDK under `PDK_ROOT` (default /opt/pdk), and
+`signoff`, the sign-off command. signoff is a required tool: it runs the benches at every
+corner, checks the drawn core's DRC and LVS, and judges each row of the specification. Only a
+run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is
+on the pending list.
 
 ```
-make          # netlists from the schematics, then the channel bench at tt
-make check    # netlists, unit tests, signoff run on every configuration, pending list
+make          # netlists, the drawn core and its extraction, then the channel bench at tt
+make check    # the same, unit tests, signoff run on every configuration, pending list
 ```
 
 `.ci/run` installs what is missing and runs `make check`. Recorded runs that are not part of
@@ -99,18 +128,22 @@ CI are also make targets, each writing a page in doc/:
 
 | Target | Page | What it runs |
 |---|---|---|
-| make dctable | doc/dc_table.rst | operating point of the channel at four corners and two crossings |
+| make dctable | doc/dc_table.rst | operating point of the channel at five corners and four crossings, with every input pair's headroom |
+| make crossings | doc/crossings.rst | each block's shortest bench at the four crossings |
+| make collection_table | doc/collection.rst | CSA settling, amplifier delay, calibrated code and collection per corner |
 | make trimsweep | doc/trim_sweep.rst | peaking time and gain against every code at tt |
 | make trimtable | doc/trim.rst | the table of peaking codes |
+| make layout_png | doc/core_layout.png | the picture of the drawn core |
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | xschem/ | one leaf schematic per block, each edited by hand |
-| spice/ | core.spice (csa, fbres, pz) and tilpz.spice (the channel) |
-| benches/ | one ngspice deck per bench, benches/lib (fixture and calibration), post.py and measure.py for the figures |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tools/ | the recorded runs |
-| tests/ | unit tests of the measurements and of the calibration search, with their cases |
-| doc/ | design review, design failures, operating points, trim tables |
+| spice/ | core.spice (csa, fbres, pz) and tilpz.spice (the channel: core and periphery) |
+| layout/ | core.tcl, the Magic script that draws core |
+| benches/ | one ngspice deck per bench, benches/lib (channel, fixture and calibration), post.py and measure.py for the figures |
+| signoff/ | the configurations (channel and core), the locked limits and the pending list |
+| tools/ | the recorded runs, the finger merge of the extracted core, the layout picture |
+| tests/ | unit tests of the measurements, the calibration search and the finger merge, with their cases, and the planted faults |
+| doc/ | design review, design failures, operating points, crossing runs, collection table, trim tables |
