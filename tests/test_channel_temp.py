@@ -1,4 +1,3 @@
-import math
 import os
 import shutil
 import sys
@@ -10,23 +9,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import post  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from test_post import figures, write_table  # noqa: E402
+from test_post import figures, sequence_table  # noqa: E402
 
-HITS = [(2e-6, 0.4e-6), (5e-6, 0.2e-6), (8e-6, 2e-6)]
 GOOD = [(2.05e-6, 2.2e-6), (5.05e-6, 5.2e-6), (8.05e-6, 8.6e-6)]
-
-
-def sequence_table(path, edges):
-    rows = []
-    for i in range(11001):
-        t = i * 1e-9
-        current = sum(amplitude for start, amplitude in HITS if start < t <= start + 10e-9)
-        out = 0.5 + sum(
-            25e-3 * amplitude * 10e-9 / 1e-15 * (t - start) / 100e-9 * math.exp(1 - (t - start) / 100e-9)
-            for start, amplitude in HITS if t > start)
-        hit = 1.8 if any(a <= t < b for a, b in edges) else 0.0
-        rows.append((t, out, hit, current))
-    write_table(path, ["time", "v(out)", "v(hit)", "i(vsense)"], rows)
 
 
 class ChannelTemperature(unittest.TestCase):

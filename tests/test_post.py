@@ -90,20 +90,25 @@ def complexexp(extra_deg, f, unity_hz):
     return 1 / (1 + 1j * f / pole) * abs(1 + 1j * unity_hz / pole)
 
 
+def sequence_table(path, edges):
+    """Hits of 4, 2 and 20 fC at 2, 5 and 8 us, 25 mV/fC CR-RC pulses, and hit high over edges."""
+    rows = []
+    step = 1e-9
+    hits = [(2e-6, 0.4e-6), (5e-6, 0.2e-6), (8e-6, 2e-6)]
+    for i in range(int(11e-6 / step) + 1):
+        t = i * step
+        current = sum(amplitude for start, amplitude in hits if start < t <= start + 10e-9)
+        out = 0.5 + sum(
+            25e-3 * amplitude * 10e-9 / 1e-15 * (t - start) / 100e-9 * math.exp(1 - (t - start) / 100e-9)
+            for start, amplitude in hits if t > start)
+        hit = 1.8 if any(a <= t < b for a, b in edges) else 0.0
+        rows.append((t, out, hit, current))
+    write_table(path, ["time", "v(out)", "v(hit)", "i(vsense)"], rows)
+
+
 class Channel(Run):
     def write_channel(self, edges):
-        rows = []
-        step = 1e-9
-        hits = [(2e-6, 0.4e-6), (5e-6, 0.2e-6), (8e-6, 2e-6)]
-        for i in range(int(11e-6 / step) + 1):
-            t = i * step
-            current = sum(amplitude for start, amplitude in hits if start < t <= start + 10e-9)
-            out = 0.5 + sum(
-                25e-3 * amplitude * 10e-9 / 1e-15 * (t - start) / 100e-9 * math.exp(1 - (t - start) / 100e-9)
-                for start, amplitude in hits if t > start)
-            hit = 1.8 if any(a <= t < b for a, b in edges) else 0.0
-            rows.append((t, out, hit, current))
-        write_table(os.path.join(self.run, "channel.txt"), ["time", "v(out)", "v(hit)", "i(vsense)"], rows)
+        sequence_table(os.path.join(self.run, "channel.txt"), edges)
 
     def test_clean_sequence(self):
         self.write_channel([(2.05e-6, 2.2e-6), (5.05e-6, 5.2e-6), (8.05e-6, 8.6e-6)])
