@@ -44,18 +44,20 @@ def run(bench, corner):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out, "--samples", "0", "-j", "1"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
     text = result.stdout + result.stderr
-    figures = None
+    figures = []
     rows = []
     for line in text.splitlines():
-        if line.startswith("%s %s: " % (bench, corner)):
-            figures = line.split(": ", 1)[1]
+        # One line per run; a bench swept at several points (csa_loop's detector) has one each.
+        head, _, tail = line.partition(": ")
+        if tail and (head == "%s %s" % (bench, corner) or head.startswith("%s %s " % (bench, corner))):
+            figures.append(head[len(bench) + len(corner) + 2:] + ": " + tail if head != "%s %s" % (bench, corner) else tail)
         match = ROW.match(line)
         if match:
             rows.append((match.group(1), match.group(2), match.group(3)))
-    if figures is None:
+    if not figures:
         last = text.strip().splitlines()[-1] if text.strip() else "no output"
         return {"ran": False, "why": last, "rows": rows}
-    return {"ran": True, "figures": figures, "rows": rows}
+    return {"ran": True, "figures": "; ".join(figures), "rows": rows}
 
 
 def main(argv):

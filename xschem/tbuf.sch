@@ -112,3 +112,9 @@ C {devices/lab_pin.sym} 1640 -700 0 0 {name=l62 lab=tenb}
 C {devices/lab_pin.sym} 1680 -670 2 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1680 -700 2 0 {name=l64 lab=vss}
 T {off: M2 gate to vss} 1705 -695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 -580 0 0 {name=MP5 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 -610 2 0 {name=l65 lab=tout}
+C {devices/lab_pin.sym} 1640 -580 0 0 {name=l66 lab=tenb}
+C {devices/lab_pin.sym} 1680 -550 2 0 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 1680 -580 2 0 {name=l68 lab=vss}
+T {off: tout to vss, not left floating} 1705 -575 0 0 0.2 0.2 {}
