@@ -297,3 +297,25 @@ Calibration through the buffer still tipped by a whole step
   Fix: the 4-bit table, with each trial's peak time taken as the vertex of a parabola through
   the largest sample and the points 5 ns either side. Both calibrations now pick the same code
   at every locked corner.
+
+Crossing runs
+  make crossings (doc/crossings.rst) met every row but two, and make dctable missed one
+  budget. These stay listed in signoff/pending:
+
+  - tbuf_calibration at tt with passives high: the two calibrations picked codes 4 and 5,
+    -5.7 ns apart. Out's peaks at the two codes sit within 0.02 ns of the middle between them,
+    and the buffer's delay there (1.33 ns) differs from the 1.2 ns that the target allows for.
+    The 5-bit table that would cap such a tip at 2.5 ns costs collection at ss_hot (above).
+  - tbuf_off_current at ff_hot: 19.8 nA against 10 nA, the subthreshold leakage of the
+    buffer's 200 um source and 60 um LVT shunt at 70 C and 1.98 V. It is 0.002% of the
+    channel's current; not mended.
+  - vgf at sf_cold: 0.086 V against the 0.1 V budget. vgf sits one Vsg of Mr below vref, and
+    that Vsg is fixed by the current density that sets the decay, so raising vgf there by 15 mV
+    would lengthen the decay at tt by about 1.6 times, past 6 us. The channel's rows hold at
+    sf_cold.
+
+Comparator kick in the trim sweep
+  The trim sweep at tt steps by 10.5% from code 5 to 6, against 8.2% in the RC products.
+  Cause: the comparator, whose 1 fC threshold the 4 fC pulse crosses near its peak, still
+  kicks out when it switches, and the kick shifts which hump of the flat top is highest. It
+  lies away from the calibrated code at every corner; not mended.

@@ -86,7 +86,10 @@ that need the peaking code calibrate it first.
 | replica_stability (core, own) | at least 60 deg | 88.6 deg | | yes |
 | selftest, model_agreement, selftest_model, logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | | | not built |
 
-"Worst" is the corner where the row comes nearest its limit. The channel gain follows the MIM
+"Worst" is the corner where the row comes nearest its limit. The crossings (doc/crossings.rst,
+make crossings) meet every row but two, tbuf_calibration at tt with passives high (-5.7 ns) and
+tbuf_off_current at ff_hot (19.8 nA), and the DC table (doc/dc_table.rst) misses the plan's
+vgf budget at sf_cold (0.086 V against 0.1 V); all three are listed in signoff/pending. The channel gain follows the MIM
 corner (21.3 to 29.4 mV/fC), so each bench converts to charge with its own corner's gain. The
 core's rows run on Magic's own extraction of core with the real bias block and the shaper
 around it; every figure above that a row of the specification judges on the extracted core
