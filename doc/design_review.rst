@@ -98,8 +98,8 @@ yet" and why.
      - The comparator mirrors ith and sinks an equal copy out of vref, so no net current enters
        it.
      - The undershoot bench runs at ith = 4 uA and prints v(in) - v(vg1), held within 2 mV by
-       the own row pz_match_at_ith (signoff run on the schematic: -0.16 mV at tt, within 0.19 mV
-       at every corner).
+       the own row pz_match_at_ith (signoff run with the extracted core: -0.07 mV at tt, within
+       0.42 mV at every corner).
    * - 12
      - The sequencer counts edges per burst, so a weak channel giving 2, 0, 1 and 1 edges in
        four windows totals 4 and passes.
