@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
@@ -11,7 +12,6 @@ CORNERS := tt ss_hot ss_cold ff_cold fs_hot
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
 .SECONDARY:
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlists layout channel check test signoff pending dctable crossings collection_table layout_png trimsweep trimtable clean
 
