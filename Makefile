@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 
 .SECONDARY:
 
-.PHONY: all netlists layout channel check test signoff pending dctable crossings collection_table layout_png trimsweep trimtable clean
+.PHONY: all netlists layout rtl channel check test signoff pending dctable crossings collection_table layout_png trimsweep trimtable clean
 
 all: channel
 
@@ -33,6 +33,22 @@ build/spice/core.spice: spice/core.spice build/xschem/csa.spice build/xschem/fbr
 build/spice/%.spice: build/xschem/%.spice
 	@mkdir -p build/spice
 	cp $< $@
+
+# SEQUENCER FOR THE TRANSISTOR BENCH
+# The selftest bench runs the sequencer in ngspice's d_cosim and passes its outputs through a
+# kit buffer, whose subcircuit is copied out of the kit's library at build time.
+STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+rtl: build/rtl/selftest_cosim.vvp build/stdcell/buf_2.spice
+
+build/rtl/selftest_cosim.vvp: src/rtl/selftest.sv benches/lib/selftest_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+build/stdcell/buf_2.spice: $(STDCELLS)
+	@mkdir -p build/stdcell
+	awk '/^\.subckt sky130_fd_sc_hd__buf_2 /,/^\.ends/' $< > $@
+	@grep -q '^\.ends' $@ || { echo "no sky130_fd_sc_hd__buf_2 in $<"; exit 1; }
 
 # LAYOUT
 # Magic's extraction has one device for every finger; the merged copy, with the same
@@ -55,12 +71,12 @@ channel: netlists layout
 	signoff sim signoff/tilpz.toml channel --corner tt
 
 # CHECKS
-check: netlists layout test signoff pending
+check: netlists layout rtl test signoff pending
 
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: netlists layout
+signoff: netlists layout rtl
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 pending:

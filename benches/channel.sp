@@ -5,6 +5,7 @@ tilpz whole channel: 4, 2 and 20 fC hits at a 1 fC threshold
 vdd vdd 0 {vdd}
 .include lib/channel.sp
 .include lib/fixture.sp
+.include lib/select.sp
 
 * HITS
 idet det 0 pwl(0 0 2u 0 2.001u 0.4u 2.01u 0.4u 2.011u 0

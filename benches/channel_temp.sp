@@ -5,6 +5,7 @@ tilpz threshold set once at 27 C, hits at -20 C and 70 C
 vdd vdd 0 {vdd}
 .include lib/channel.sp
 .include lib/fixture.sp
+.include lib/select.sp
 
 * HITS
 idet det 0 pwl(0 0 2u 0 2.001u 0.4u 2.01u 0.4u 2.011u 0

@@ -5,6 +5,7 @@ tilpz charge collection with and without the detector
 vdd vdd 0 {vdd}
 .include lib/channel.sp
 .include lib/fixture.sp
+.include lib/select.sp
 
 * HIT
 * The detector stays silent; the charge comes through the injector at 3 us.

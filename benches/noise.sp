@@ -5,6 +5,7 @@ tilpz ENC with the 10 pF detector
 vdd vdd 0 {vdd}
 .include lib/channel.sp
 .include lib/fixture.sp
+.include lib/select.sp
 
 * HIT
 idet det 0 dc 0 ac 1 pulse(0 0.4u 2u 1n 1n 9n 1)
@@ -28,6 +29,8 @@ destroy all
 reset
 
 noise v(out) idet dec 20 1k 1g 1
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
 print all > noise.txt
 print onoise_total

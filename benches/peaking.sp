@@ -5,6 +5,7 @@ tilpz peaking time of a 4 fC hit after calibration
 vdd vdd 0 {vdd}
 .include lib/channel.sp
 .include lib/fixture.sp
+.include lib/select.sp
 
 * HIT
 idet det 0 pulse(0 0.4u 2u 1n 1n 9n 1)

@@ -5,6 +5,7 @@ tilpz supply power at rest
 vdd vdd 0 {vdd}
 .include lib/channel.sp
 .include lib/fixture.sp
+.include lib/select.sp
 idet det 0 0
 
 .control

@@ -6,6 +6,7 @@ tilpz shaper amplifier loop gains
 vdd vdd 0 {vdd}
 .include lib/channel.sp
 .include lib/fixture.sp
+.include lib/select.sp
 idet det 0 0
 
 * LOOP PROBES

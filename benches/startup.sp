@@ -12,6 +12,7 @@ vcore vdd vdd_core 0
 xp vdd 0 in tp_hi tp_lo sel ith c3 c2 c1 c0 hit out tout ten vg1 vref ib_ref ib_fb vbp vcasp vcasn periphery
 .nodeset v(xcore.vgf)=0.25
 .include lib/fixture.sp
+.include lib/select.sp
 idet det 0 0
 
 .control

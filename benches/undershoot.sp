@@ -5,6 +5,7 @@ tilpz undershoot after a 20 fC hit from the detector
 vdd vdd 0 {vdd}
 .include lib/channel.sp
 .include lib/fixture.sp
+.include lib/select.sp
 
 * HIT
 idet det 0 pulse(0 2u 2u 1n 1n 9n 1)

@@ -11,10 +11,11 @@ vsense in det 0
 vtphi tphi_src 0 pwl(0 0.5 1u 0.5 1.002u {0.5 - qcal / 100f}
 + {thit} {0.5 - qcal / 100f} {thit + 2n} {0.5 - (qcal + qhit) / 100f})
 rtphi tphi_src tp_hi 50
-vtplo tplo_src 0 0.4
+vtplo tplo_src 0 {tplo}
 rtplo tplo_src tp_lo 50
-vsel sel_src 0 0
-rsel sel_src sel 1k
+* tp_lo rests 0.1 V below tp_hi. A deck moves it with a .param of its own after this file,
+* since ngspice takes the last definition of a parameter.
+.param tplo=0.4
 
 * PEAKING CODE
 vc0 c0_src 0 {b0 * vdd}
