@@ -319,3 +319,11 @@ Comparator kick in the trim sweep
   Cause: the comparator, whose 1 fC threshold the 4 fC pulse crosses near its peak, still
   kicks out when it switches, and the kick shifts which hump of the flat top is highest. It
   lies away from the calibrated code at every corner; not mended.
+
+Conditional fixture line stopped every kit model
+  A `.if (sequencer == 0)` block in the shared fixture, meant to leave inj_sel to the
+  sequencer in the selftest bench, made ngspice report undefined parameters (rrdl, crdlp1
+  and others) in the kit's model files, and no bench ran. Cause: ngspice evaluates the
+  parameters of a netlist .if before the kit's own parameters are defined. Fix: no .if; the
+  fixed low drive of inj_sel moved to its own file, benches/lib/select.sp, which every bench
+  but selftest includes.
