@@ -50,8 +50,8 @@ yet" and why.
      - The comparator reference is vref + ith Rth, with ith a current pin. The sequencer counts
        rising edges inside its window and flags a hit already high when the window opens.
      - function row at every corner; the own row threshold_temperature (ith set once at
-       27 C, hits at -20 and 70 C, at every corner). The logic bench's stuck-high case is not
-       yet built (the sequencer is not built).
+       27 C, hits at -20 and 70 C, at every corner); the logic bench's cases stuck_high,
+       stuck_high_from_third_window and hit_high_as_window_opens (logic_bench).
    * - 5
      - The start-up figure had no value for a working bias: a beta multiplier starts before the
        ramp ends, and at ss_cold its current is only 0.66 to 0.76 of typical.
@@ -105,16 +105,19 @@ yet" and why.
        four windows totals 4 and passes.
      - Serious
      - Count at most one hit per window, and flag the channel when a window closes without one.
-     - Not yet: the sequencer is not built. The rule is in its pending row, with the 2, 0, 1, 1
-       case for the logic bench.
+     - The logic bench's cases edges_2_0_1_1, last_window_empty and second_edge_in_window
+       (logic_bench); the planted fault fault_logic, which counts edges per burst and must
+       fail logic_bench.
    * - 13
      - The self-test figures pass when the burst never runs or never finishes, because flag
        resets to 0 and 0 is a pass.
      - Serious
      - flag resets to 1, is set at each start, and is cleared only with done after a complete
        burst; no figure unless done is high.
-     - Not yet: the sequencer and the selftest bench are not built. The rule is in their
-       pending rows.
+     - The logic bench's cases reset_state, no_start, clock_stops and second_start_rearms
+       (logic_bench) and its reset test (logic_reset); the selftest bench gives no flag
+       figure unless done rises, and flags a dead channel (ith at 20 uA gave flag 1 at tt in a
+       hand run of signoff sim).
    * - 14
      - A tester reads the peaking time on out, A2's unbuffered output; a 10 pF probe would
        slow it and add a pole in A2's loop, so the chip is calibrated to the wrong code.
