@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 
 .SECONDARY:
 
-.PHONY: all netlists layout rtl channel check test signoff pending dctable crossings collection_table layout_png trimsweep trimtable clean
+.PHONY: all netlists layout rtl logic channel check test signoff pending dctable crossings collection_table layout_png flow flow_png trimsweep trimtable baseline_shift datasheet clean
 
 all: channel
 
@@ -49,6 +49,11 @@ build/stdcell/buf_2.spice: $(STDCELLS)
 	@mkdir -p build/stdcell
 	awk '/^\.subckt sky130_fd_sc_hd__buf_2 /,/^\.ends/' $< > $@
 	@grep -q '^\.ends' $@ || { echo "no sky130_fd_sc_hd__buf_2 in $<"; exit 1; }
+
+# Both sequencer testbenches, outside sign-off.
+logic:
+	@mkdir -p build/logic
+	$(PYTHON) benches/logic.py build/logic
 
 # LAYOUT
 # Magic's extraction has one device for every finger; the merged copy, with the same
@@ -98,12 +103,32 @@ collection_table: netlists
 layout_png: build/layout/core.gds
 	$(PYTHON_EXE) tools/layout_png.py build/layout/core.gds doc/core_layout.png
 
+flow:
+	bash flow/run.sh
+
+# The flow's own picture of the routed block, cut to a size the repository can keep.
+flow_png: flow
+	convert build/flow/reports/sky130hd/selftest/base/final_routing.webp.png -resize 550x550 -colors 128 \
+		PNG8:doc/selftest_layout.png
+
 trimsweep: netlists
 	$(PYTHON) tools/trimsweep.py > doc/trim_sweep.rst.new
 	mv doc/trim_sweep.rst.new doc/trim_sweep.rst
 
 trimtable:
 	$(PYTHON) tools/trimtable.py > doc/trim.rst
+
+# The 1 MHz train on transistors at tt, beside the model's figure for the same hits.
+baseline_shift: netlists layout
+	signoff sim tools/baseline.toml baseline --corner tt --out build/baseline
+	$(PYTHON) tools/baseline_page.py build/baseline/spec/baseline/tt/baseline.txt > doc/baseline_shift.rst.new
+	mv doc/baseline_shift.rst.new doc/baseline_shift.rst
+
+# The datasheet's table and plots, from the last `make signoff` (matplotlib for the plots).
+datasheet:
+	$(PYTHON) tools/datasheet_table.py signoff/tilpz.toml:build/signoff/tilpz signoff/core.toml:build/signoff/core > doc/datasheet_table.rst.new
+	mv doc/datasheet_table.rst.new doc/datasheet_table.rst
+	$(PYTHON) tools/datasheet_plots.py build/signoff/tilpz
 
 clean:
 	rm -rf build

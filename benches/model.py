@@ -22,6 +22,13 @@ TRAIN_SEED = 1
 TRAIN_HITS = 1200
 TRAIN_RATE = 1e6
 TRAIN_CHARGE = 20e-15
+TRAIN_START = 50e-6
+QUIET_FROM = 10e-6
+# The average starts 30 us into the train, once the tails of earlier hits have built up, and
+# takes only samples 1 us or more after the last hit.
+TRAIN_SETTLE = 30e-6
+SETTLED = 1e-6
+TRAIN_TAIL = 5e-6
 BURST_TIMEOUT_US = 400
 
 
@@ -35,9 +42,13 @@ def emit(name, value):
 
 # TRANSISTOR RUNS
 
-def transistor_deck(header, netlist):
+DETECTOR_HIT = "idet det 0 pulse(0 {qdet / 10n} 2u 1n 1n 9n 1)"
+
+
+def transistor_deck(header, netlist, title="tilpz model parameters: 4 and 20 fC hits at the calibrated code",
+                    detector=DETECTOR_HIT, controls=("calibrate.ctl", "model_runs.ctl")):
     lines = [
-        "tilpz model parameters: 4 and 20 fC hits at the calibrated code",
+        title,
         ".include %s" % header,
         ".include %s" % netlist,
         ".include %s" % os.path.join(ROOT, "spice", "tilpz.spice"),
@@ -46,9 +57,10 @@ def transistor_deck(header, netlist):
         "vdd vdd 0 {vdd}",
         ".include %s" % os.path.join(ROOT, "benches", "lib", "channel.sp"),
         ".include %s" % os.path.join(ROOT, "benches", "lib", "fixture.sp"),
+        ".include %s" % os.path.join(ROOT, "benches", "lib", "select.sp"),
         "",
         "* HITS",
-        "idet det 0 pulse(0 {qdet / 10n} 2u 1n 1n 9n 1)",
+        detector,
         "",
         ".control",
         "set num_threads=1",
@@ -56,9 +68,11 @@ def transistor_deck(header, netlist):
         "set wr_vecnames",
         "save v(out) v(tout)",
     ]
-    for name in ("calibrate.ctl", "model_runs.ctl"):
-        with open(os.path.join(ROOT, "benches", "lib", name)) as handle:
-            lines.append(handle.read().rstrip())
+    for control in controls:
+        if control.endswith(".ctl"):
+            with open(os.path.join(ROOT, "benches", "lib", control)) as handle:
+                control = handle.read()
+        lines.append(control.rstrip())
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -139,6 +153,16 @@ def write_wave(path, time, out):
             handle.write("%.6e %.9e\n" % (t, v))
 
 
+def model_train(folder, name, params_path, params, times):
+    """Mean of out before the train and between its settled hits, from the model."""
+    write_hits(os.path.join(folder, name + ".hits"), times, TRAIN_CHARGE)
+    text = run_icarus(folder, name, "hits", "hits.sv", {
+        "PARAMS": params_path, "HITS": name + ".hits", "QUIET_FROM_NS": QUIET_FROM * 1e9,
+        "QUIET_TO_NS": TRAIN_START * 1e9, "TRAIN_FROM_NS": (times[0] + TRAIN_SETTLE) * 1e9,
+        "STOP_NS": (times[-1] + TRAIN_TAIL) * 1e9, "SETTLED_NS": SETTLED * 1e9, "CODE": params["code"]})
+    return model_values(text, "quiet_mean")[0], model_values(text, "train_mean")[0], text
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
@@ -172,15 +196,9 @@ def main():
     log("peak: transistors %.3f mV, model %.3f mV" % (transistor_peak * 1e3, model_peak * 1e3))
 
     # Baseline under a 1 MHz train
-    # The average starts 30 us into the train, once the tails of earlier hits have built up.
-    start = 50e-6
-    times = poisson_train(TRAIN_SEED, TRAIN_HITS, TRAIN_RATE, start)
-    write_hits(os.path.join(folder, "train.hits"), times, TRAIN_CHARGE)
-    text = run_icarus(folder, "train", "hits", "hits.sv", {
-        "PARAMS": params_path, "HITS": "train.hits", "QUIET_FROM_NS": 10e3, "QUIET_TO_NS": start * 1e9,
-        "TRAIN_FROM_NS": (times[0] + 30e-6) * 1e9, "STOP_NS": (times[-1] + 5e-6) * 1e9, "CODE": params["code"]})
-    quiet, train = model_values(text, "quiet_mean")[0], model_values(text, "train_mean")[0]
-    log("train: %d hits, %d quiet samples" % (model_values(text, "hits")[0], model_values(text, "train_mean")[1]))
+    times = poisson_train(TRAIN_SEED, TRAIN_HITS, TRAIN_RATE, TRAIN_START)
+    quiet, train, text = model_train(folder, "train", params_path, params, times)
+    log("train: %d hits, %d settled samples" % (model_values(text, "hits")[0], model_values(text, "train_mean")[1]))
 
     # Self-test burst
     ith = transistor_peak / 4 / params["rth"]
