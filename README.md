@@ -20,6 +20,11 @@ no rate-dependent baseline.
  inj <--- tp_hi, tp_lo, inj_sel          bias: beta multiplier with start-up and boot; vref: 1/20 CSA replica
 ```
 
+A self-test sequencer in SystemVerilog (src/rtl/selftest.sv) fires bursts of 4 fC test
+charges through the injector and flags the channel unless every injection gives exactly one
+hit, and a real-number SystemVerilog model of the channel (src/model/), fitted at each corner
+to the transistors, serves the chip's own simulations.
+
 Every block is transistors from the kit (sky130_fd_pr). The core (csa, fbres and pz) is drawn
 in Magic by layout/core.tcl, passes the kit's DRC and LVS against its schematic, and the
 channel benches simulate its extracted netlist (capacitance only). The other blocks are
@@ -43,6 +48,9 @@ layout/core.tcl draws.
 | tp_hi, tp_lo, inj_sel | input | injection: a falling step on tp_hi with inj_sel low injects -100 fF times the step; keep tp_hi and tp_lo between 0 and 0.6 V |
 | ten | input | test buffer enable, digital; low in use |
 | tout | output | copy of out plus one Vsg while ten is high, for a tester's 10 pF probe; pulled to vss while ten is low |
+
+The sequencer has its own pins (clk at 40 MHz, rst_n, start, long, busy, done, flag, and
+inj_sel and hit to the channel); doc/selftest.rst lists them.
 
 A tester calibrates the peaking code through tout with ten high, aiming at 100 ns plus the
 buffer's delay at tt (1.2 ns), and the chip is then run with ten low.
@@ -84,7 +92,22 @@ that need the peaking code calibrate it first.
 | core_pz_undershoot (core, own) | at most 1% | 0% | | yes |
 | core_gain (core, own) | 20 to 35 mV/fC | | 21.9 mV/fC | yes |
 | replica_stability (core, own) | at least 60 deg | 88.6 deg | | yes |
-| selftest, model_agreement, selftest_model, logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | | | not built |
+| selftest | flag 0 | 0 | 0 at every corner | yes |
+| model_agreement | at most 3%, tt | 0.93% | | yes |
+| baseline_shift | none (stretch) | 2.40 mV | 2.57 mV, ff_cold | printed |
+| selftest_model | flag 0, tt | 0 | | yes |
+| pz_ratio (own) | 0.96 to 1.04 | 0.972 | 0.970, ss_hot | yes |
+| logic_bench | 0 failures | 0 of 20 cases | | yes |
+| logic_reset | 0 unknown outputs | 0 | | yes |
+| flow_route | 0 violations | 0 | | yes |
+| flow_setup | at least 0 ns | 4.40 ns (slow) | | yes |
+| flow_hold | at least 0 ns | 0.096 ns (fast) | | yes |
+
+The model rows come from the model bench, which fits the model to transistor runs of the
+extracted core at each corner and then runs the model (doc/model.rst). selftest runs the
+sequencer's RTL in ngspice's d_cosim against the transistors. The logic rows come from the
+RTL in Icarus, and the flow rows from the routed sequencer. doc/datasheet.rst gives every row
+at every corner.
 
 "Worst" is the corner where the row comes nearest its limit. The crossings (doc/crossings.rst,
 make crossings) meet every row but two, tbuf_calibration at tt with passives high (-5.7 ns) and
@@ -114,9 +137,12 @@ on the schematic) and its shot noise grows with its current.
 
 ## Building and checking
 
-The project needs ngspice, xschem, Magic, netgen, KLayout's Python module (in $PYTHON_EXE, for
-the layout picture only), Python 3, the sky130A PDK under `PDK_ROOT` (default /opt/pdk), and
-`signoff`, the sign-off command. signoff is a required tool: it runs the benches at every
+The project needs ngspice, xschem, Magic, netgen, Icarus Verilog, Python 3 with NumPy, the
+sky130A PDK under `PDK_ROOT` (default /opt/pdk), OpenROAD-flow-scripts under `FLOW_HOME`
+(default /opt/orfs/flow) with the Yosys, OpenROAD and KLayout it runs, /usr/bin/time, and
+`signoff`, the sign-off command. KLayout's Python module (in $PYTHON_EXE) is needed for the
+layout picture only, matplotlib (`python3 -m pip install matplotlib`) for the datasheet's
+plots only, and ImageMagick's convert for the flow's picture only. signoff is a required tool: it runs the benches at every
 corner, checks the drawn core's DRC and LVS, and judges each row of the specification. Only a
 run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is
 on the pending list.
@@ -137,6 +163,13 @@ CI are also make targets, each writing a page in doc/:
 | make trimsweep | doc/trim_sweep.rst | peaking time and gain against every code at tt |
 | make trimtable | doc/trim.rst | the table of peaking codes |
 | make layout_png | doc/core_layout.png | the picture of the drawn core |
+| make baseline_shift | doc/baseline_shift.rst | the 1 MHz train on transistors at tt, beside the model |
+| make flow_png | doc/selftest_layout.png | the sequencer through the flow, and its picture |
+| make datasheet | doc/datasheet_table.rst, doc/plots/ | the datasheet's table and plots, from the last `make check` |
+
+`make rtl` builds the sequencer image for the selftest bench's d_cosim and copies the kit's
+buffer cell out of its library; `make logic` and `make flow` run the sequencer's testbenches
+and its flow by themselves.
 
 ## Layout of the project
 
@@ -145,8 +178,10 @@ CI are also make targets, each writing a page in doc/:
 | xschem/ | one leaf schematic per block, each edited by hand |
 | spice/ | core.spice (csa, fbres, pz) and tilpz.spice (the channel: core and periphery) |
 | layout/ | core.tcl, the Magic script that draws core |
-| benches/ | one ngspice deck per bench, benches/lib (channel, fixture and calibration), post.py and measure.py for the figures |
+| src/ | rtl/selftest.sv, the sequencer, and model/, the channel model |
+| flow/ | the sequencer's flow script, its settings and constraints, and its report reader |
+| benches/ | one ngspice deck per bench, benches/lib (channel, fixture and calibration), post.py and measure.py for the figures, the model bench (model.py, model_fit.py, model/) and the logic bench (logic.py) |
 | signoff/ | the configurations (channel and core), the locked limits and the pending list |
-| tools/ | the recorded runs, the finger merge of the extracted core, the layout picture |
-| tests/ | unit tests of the measurements, the calibration search and the finger merge, with their cases, and the planted faults |
-| doc/ | design review, design failures, operating points, crossing runs, collection table, trim tables |
+| tools/ | the recorded runs, the finger merge of the extracted core, the layout picture, the datasheet's table and plots |
+| tests/ | unit tests of the measurements, the calibration search, the finger merge, the model fit, the logic and flow readers and the page writers, with their cases; rtl/, the sequencer's testbenches; faults/, the planted faults |
+| doc/ | datasheet, design review, design failures, operating points, crossing runs, collection table, trim tables, model, self-test, flow, baseline shift |
