@@ -127,12 +127,12 @@ Test buffer follower in triode at fs_hot
   its Vsg is higher. M1 keeps 0.13 V of headroom at fs_hot.
 
 Comparator input pair out of saturation at fs_hot and ff_hot
-  The DC check of the comparator pair gave |Vds| - |Vdsat| of -0.05 V at fs_hot and -0.03 V
-  at ff_hot, and about 0.12 V at tt and ss_hot. Cause: the pair ran deep in weak inversion
-  (W/L 2457), so its Vsg fell to about 30 mV when hot, while the NMOS load diode still needed
-  0.54 V. Fix: the pair at W 215 um, L 1.4 um (the same 301 um2, W/L 154) and loads of twice
-  the width. The pair now keeps 0.175 V at fs_hot and at least 0.4 V at the other locked
-  corners.
+  The DC check of the comparator pair gave a headroom Vds - Vdsat (both in magnitude) of
+  -0.05 V at fs_hot and -0.03 V at ff_hot, and about 0.12 V at tt and ss_hot. Cause: the
+  pair ran deep in weak inversion (W/L 2457), so its Vsg fell to about 30 mV when hot, while
+  the NMOS load diode still needed 0.54 V. Fix: the pair at W 215 um, L 1.4 um (the same 301
+  um2, W/L 154) and loads of twice the width. The pair now keeps 0.175 V at fs_hot and at
+  least 0.4 V at the other locked corners.
 
 A bench parameter that signoff cannot raise
   shaper_loop run with --at ten=1 gave the same phase margin as with ten low. Cause: signoff
@@ -327,3 +327,10 @@ Conditional fixture line stopped every kit model
   parameters of a netlist .if before the kit's own parameters are defined. Fix: no .if; the
   fixed low drive of inj_sel moved to its own file, benches/lib/select.sp, which every bench
   but selftest includes.
+
+Baseline train as one PWL source stopped ngspice
+  The first transistor run of make baseline_shift drove the 40 hits of the train from a
+  single PWL current source. ngspice stopped 11 us into the train with "breakpoint in the
+  past" and too many iterations without convergence, and the run gave no figure. Fix: one
+  pulse source for each hit, the same 10 ns pulse as the model bench's, after which the
+  run took 3.5 minutes.
