@@ -17,16 +17,10 @@ module tilpz_csa #(
     real i_last, t_last;
     real dt, alpha;
 
-    // Mf's slope d(ln I)/dv at vsd; it falls from infinity to 1/vn
-    function automatic real slope(input real vsd);
-        return 1.0 / vn + 1.0 / (ut * ($exp(vsd / ut) - 1.0));
-    endfunction
-
     // REST POINT
-    // tau_f holds at ileak, so Mf's operating point there is the vsd where its slope is
-    // Cf / (tau_f ileak); the model then rests wherever its own input current puts it.
+    // The model rests wherever its own input current puts Mf.
     initial begin
-        real low, high, mid, target;
+        real low, high, mid;
 
         cf = tilpz_params::get(PARAMS, "cf");
         tau_csa = tilpz_params::get(PARAMS, "tau_csa");
@@ -36,17 +30,7 @@ module tilpz_csa #(
         ut = tilpz_params::get(PARAMS, "ut");
         dt = STEP_NS * 1e-9;
         alpha = $exp(-dt / tau_csa);
-
-        target = cf / (tau_f * ileak);
-        if (target <= 1.0 / vn) $fatal(1, "tilpz_csa: tau_f too long for an exponential Mf with mf_vn");
-        low = 1e-6;
-        high = 1.0;
-        repeat (100) begin
-            mid = 0.5 * (low + high);
-            if (slope(mid) > target) low = mid;
-            else high = mid;
-        end
-        is = ileak / tilpz_params::mf_current(mid, 1.0, vn, ut);
+        is = tilpz_params::mf_scale(cf, tau_f, ileak, vn, ut);
 
         #0;
         low = -0.5;

@@ -40,6 +40,24 @@ package tilpz_params;
         return is * $exp(vsd / vn) * (1.0 - $exp(-vsd / ut));
     endfunction
 
+    // Mf's scale current: its small-signal decay time at ileak is tau_f, where Mf's slope
+    // d(ln I)/dv, falling from infinity to 1/vn, equals Cf / (tau_f ileak)
+    function automatic real mf_scale(input real cf, input real tau_f, input real ileak, input real vn,
+                                     input real ut);
+        real low, high, mid, target;
+
+        target = cf / (tau_f * ileak);
+        if (target <= 1.0 / vn) $fatal(1, "tilpz_model: tau_f too long for an exponential Mf with mf_vn");
+        low = 1e-6;
+        high = 1.0;
+        repeat (100) begin
+            mid = 0.5 * (low + high);
+            if (1.0 / vn + 1.0 / (ut * ($exp(mid / ut) - 1.0)) > target) low = mid;
+            else high = mid;
+        end
+        return ileak / mf_current(mid, 1.0, vn, ut);
+    endfunction
+
     // RC products of the peaking code, relative to the nominal 100 ns
     function automatic real trim_scale(input logic [3:0] code);
         return 0.43 * ((1.40 / 0.43) ** (real'(code) / 15.0));

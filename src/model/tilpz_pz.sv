@@ -17,8 +17,6 @@ module tilpz_pz #(
     real dt;
 
     initial begin
-        real low, high, mid, target;
-
         cf = tilpz_params::get(PARAMS, "cf");
         tau_f = tilpz_params::get(PARAMS, "tau_f");
         ileak = tilpz_params::get(PARAMS, "ileak");
@@ -31,16 +29,7 @@ module tilpz_pz #(
         // k = Rpz Cpz / (Rf Cf) with Rpz = Rf / N
         cpz = k * n_copies * cf;
 
-        // Mf's scale current, as in the CSA
-        target = cf / (tau_f * ileak);
-        low = 1e-6;
-        high = 1.0;
-        repeat (100) begin
-            mid = 0.5 * (low + high);
-            if (1.0 / vn + 1.0 / (ut * ($exp(mid / ut) - 1.0)) > target) low = mid;
-            else high = mid;
-        end
-        is = ileak / tilpz_params::mf_current(mid, 1.0, vn, ut);
+        is = tilpz_params::mf_scale(cf, tau_f, ileak, vn, ut);
 
         #0;
         #0;
