@@ -86,7 +86,8 @@ Results
 
 The figures below come from ``signoff sim signoff/tilpz.toml flow --out build/sim_flow``
 on the RTL of commit 2b1ca48. Three more runs of flow/run.sh, one of them with an empty
-HOME and no FLOW_HOME, PDK_ROOT or TERM set, gave the same figures.
+HOME and no FLOW_HOME, PDK_ROOT or TERM set, gave the same figures, and so did the two runs
+of ``.ci/run`` on commits 7d12b5a and abef5e8.
 
 ================  ==========  ======  ==================================================
 Figure            Value       Corner  Worst path
