@@ -1,10 +1,10 @@
 """Command bench of the channel model: transistor runs, parameter fit, model runs, figures."""
 
-import math
 import os
 import random
 import subprocess
 import sys
+import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
@@ -13,9 +13,8 @@ import model_fit  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-MODEL_SOURCES = ["tilpz_params.sv", "tilpz_csa.sv", "tilpz_pz.sv", "tilpz_shaper1.sv", "tilpz_shaper2.sv",
-                 "tilpz_comparator.sv", "tilpz_model.sv"]
-SPICE_INIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "optran 1 1 1 1u 3m 0"]
+MODEL_FILES = "src/model/model.f"
+KIT_INIT = ["set ngbehavior=hsa", "set ng_nomodcheck"]
 
 HIT_TIME = 2e-6  # detector hits in the transistor runs
 TRAIN_SEED = 1
@@ -77,11 +76,17 @@ def transistor_deck(header, netlist, title="tilpz model parameters: 4 and 20 fC 
     return "\n".join(lines)
 
 
+def spice_init():
+    """The start-up lines of the kit, then the channel's own from its signoff configuration."""
+    with open(os.path.join(ROOT, "signoff", "tilpz.toml"), "rb") as handle:
+        return KIT_INIT + tomllib.load(handle)["spice"]["init"]
+
+
 def run_ngspice(folder, deck_name, text):
     with open(os.path.join(folder, deck_name), "w") as handle:
         handle.write(text)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(SPICE_INIT) + "\n")
+        handle.write("\n".join(spice_init()) + "\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
     log_name = os.path.splitext(deck_name)[0] + ".log"
     with open(os.path.join(folder, log_name), "w") as handle:
@@ -114,18 +119,15 @@ def write_hits(path, times, charge):
             handle.write("%.4f %.6e\n" % (t * 1e9, charge))
 
 
-def run_icarus(folder, name, top, bench, parameters):
+def run_icarus(folder, name, top, bench, parameters, extra_sources=()):
     """Compile one model bench with its parameters and run it; its stdout."""
-    sources = [os.path.join(ROOT, "src", "model", source) for source in MODEL_SOURCES]
-    sources.append(os.path.join(ROOT, "benches", "model", bench))
-    if top == "burst":
-        sources.append(os.path.join(ROOT, "src", "rtl", "selftest.sv"))
+    sources = ["-c", MODEL_FILES, os.path.join("benches", "model", bench)] + list(extra_sources)
     image = os.path.join(folder, name + ".vvp")
     options = []
     for key, value in parameters.items():
         text = '"%s"' % value if isinstance(value, str) else repr(value)
         options.append("-P%s.%s=%s" % (top, key, text))
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", image] + options + sources, cwd=folder,
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", image] + options + sources, cwd=ROOT,
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise MeasureError("iverilog failed on %s: %s" % (bench, compiled.stderr.strip()[:500]))
@@ -163,21 +165,27 @@ def model_train(folder, name, params_path, params, times):
     return model_values(text, "quiet_mean")[0], model_values(text, "train_mean")[0], text
 
 
+def fit_corner(folder, header, netlist, temp, run):
+    """Transistor runs and fit at one corner; the parameters and the file they are written to."""
+    run_ngspice(folder, "model.sp", transistor_deck(header, netlist))
+    params, report = model_fit.fit(folder, temp)
+    for name, value in report.items():
+        log("fit: %s %.6g" % (name, value))
+    params_path = os.path.join(folder, "model.params")
+    model_fit.write(params, params_path, "Written by benches/model_fit.py from %s, extracted core" % run)
+    return params, params_path
+
+
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
+    folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     temp = float(os.environ["SIGNOFF_TEMP"])
     corner = os.environ["SIGNOFF_CORNER"]
 
     # Transistors and fit
-    run_ngspice(folder, "model.sp", transistor_deck(header, netlist))
-    params, report = model_fit.fit(folder, temp)
-    for name, value in report.items():
-        log("fit: %s %.6g" % (name, value))
-    params_path = os.path.join(folder, "model.params")
-    model_fit.write(params, params_path, "Written by benches/model_fit.py from "
-                    "`signoff sim signoff/tilpz.toml model --corner %s`, extracted core" % corner)
+    params, params_path = fit_corner(folder, header, netlist, temp,
+                                     "`signoff sim signoff/tilpz.toml model --corner %s`" % corner)
 
     # One 4 fC hit
     table = measure.read_table(os.path.join(folder, "model_4fc.txt"))
@@ -203,7 +211,8 @@ def main():
     # Self-test burst
     ith = transistor_peak / 4 / params["rth"]
     text = run_icarus(folder, "burst", "burst", "burst.sv", {
-        "PARAMS": params_path, "ITH": ith, "CODE": params["code"], "TIMEOUT_US": float(BURST_TIMEOUT_US)})
+        "PARAMS": params_path, "ITH": ith, "CODE": params["code"], "TIMEOUT_US": float(BURST_TIMEOUT_US)},
+        extra_sources=[os.path.join("src", "rtl", "selftest.sv")])
     flag, hits = model_values(text, "burst_flag")
     log("burst: %d hits counted by the model bench" % hits)
 

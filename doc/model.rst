@@ -6,6 +6,8 @@ simulations. It has the channel's pins, runs in Icarus Verilog (``iverilog -g201
 reads every parameter from a parameter file of ``name value`` lines that the model bench
 fits at each corner from transistor runs of the extracted core. Every stage is stepped on
 one tick with a fixed step of 1 ns (STEP_NS), small against the 100 ns peaking time.
+src/model/model.f lists the sources for Icarus (``iverilog -g2012 -c src/model/model.f``),
+the parameter package first.
 
 Pins
 ----

@@ -55,17 +55,14 @@ def settled_means(time, out, times):
 
 
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
+    folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     corner = os.environ["SIGNOFF_CORNER"]
 
     # FIT
-    model.run_ngspice(folder, "model.sp", model.transistor_deck(header, netlist))
-    params, _ = model_fit.fit(folder, float(os.environ["SIGNOFF_TEMP"]))
-    params_path = os.path.join(folder, "model.params")
-    model_fit.write(params, params_path, "Written by benches/model_fit.py from "
-                    "`signoff sim tools/baseline.toml baseline --corner %s`, extracted core" % corner)
+    params, params_path = model.fit_corner(folder, header, netlist, float(os.environ["SIGNOFF_TEMP"]),
+                                           "`signoff sim tools/baseline.toml baseline --corner %s`" % corner)
 
     # TRANSISTORS
     full = model.poisson_train(model.TRAIN_SEED, model.TRAIN_HITS, model.TRAIN_RATE, model.TRAIN_START)

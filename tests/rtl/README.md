@@ -40,9 +40,9 @@ through the sequencer's conditions.
 
 ## Channel model
 
-channel.f is the one place that names the channel model and its parameter file. The model
-cases run on the real-number model in src/model/ with tests/cases/model_tt.params, the
-parameters fitted at tt by the model bench. The testbench reads the peaking code from the
+channel.f names the channel model, through its file list src/model/model.f, and its
+parameter file. The model cases run on the real-number model with
+tests/cases/model_tt.params, the parameters fitted at tt by the model bench. The testbench reads the peaking code from the
 line `code` of that file.
 
 ## Misses
