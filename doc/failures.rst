@@ -334,3 +334,10 @@ Baseline train as one PWL source stopped ngspice
   past" and too many iterations without convergence, and the run gave no figure. Fix: one
   pulse source for each hit, the same 10 ns pulse as the model bench's, after which the
   run took 3.5 minutes.
+
+Nested Icarus file list not found
+  When the sequencer testbench's channel.f first named the model's file list as
+  src/model/model.f, iverilog stopped with "unable to read nested command file
+  (tests/rtl/src/model/model.f)" and the logic bench gave no figure. Cause: Icarus reads a
+  nested command file relative to the file that names it, while source lines stay relative
+  to the working folder. Fix: channel.f names ../../src/model/model.f.
