@@ -60,7 +60,7 @@ logic:
 # capacitors, is what the channel benches simulate.
 layout: build/layout/core.gds build/extracted/core_merged.spice
 
-build/extracted/core_merged.spice: build/layout/core.gds $(NETLISTS)
+build/extracted/core_merged.spice: build/layout/core.gds $(NETLISTS) tools/merge_fingers.py
 	signoff extract signoff/core.toml core
 	$(PYTHON) tools/merge_fingers.py build/extracted/core.spice > $@.new
 	mv $@.new $@

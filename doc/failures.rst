@@ -341,3 +341,19 @@ Nested Icarus file list not found
   (tests/rtl/src/model/model.f)" and the logic bench gave no figure. Cause: Icarus reads a
   nested command file relative to the file that names it, while source lines stay relative
   to the working folder. Fix: channel.f names ../../src/model/model.f.
+
+Merged fingers slower at the slow corners
+  The decay bench gave 8.54 us at ss_cold on the merged netlist that the channel benches
+  simulate, against 7.69 us on the extraction that the core's configuration signs off.
+  Cause: tools/merge_fingers.py wrote a 15-finger mirror of 1 um fingers (the ib_fb divider
+  that sets Mr's current) as one device of w 15 and nf 15. The kit's corner models scale
+  each device's threshold shift by a term in 1/w and read w as the whole instance's width,
+  so the merged mirror carried 5.82 nA against 6.44 nA at ss_cold. A second, smaller error
+  came from averaging the junction geometry over fingers: BSIM4 clips each side's
+  perimeter after taking off the gate edge, so an end finger with no source of its own
+  cannot be averaged with its neighbours (6.98 against 7.20 us at ss_hot). Fix: only
+  fingers of the same width and junction geometry are merged, into one finger with
+  m and mult set to the count. The two netlists now agree within 1.5% on the decay and
+  within 0.002 points on the core's other rows at every corner (signoff sim of decay,
+  core_pz and replica_loop with signoff/core.toml and with a copy pointing at the merged
+  netlist, 2026-12-23).

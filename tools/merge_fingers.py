@@ -2,10 +2,18 @@
 
 Usage: python3 tools/merge_fingers.py EXTRACTED.spice > MERGED.spice
 
-Magic writes one instance for every finger. Fingers of the same model and length whose
-drain and source join the same two nets (in either order), with the same gate and bulk,
-become one instance with the summed width and junction geometry and nf set to the count,
-as the schematic draws them. Every other line, capacitors included, is kept as it is.
+Magic writes one instance for every finger. Fingers of the same model, width, length and
+junction geometry whose drain and source join the same two nets (in either order), with the
+same gate and bulk, become one instance of one finger with m and mult set to the count.
+Every other line, capacitors included, is kept as it is.
+
+The kit's corner models shift each device's threshold by a term that grows as its w
+shrinks, and they read w as the whole instance's width. A merged instance must therefore
+keep one finger's width: a 15-finger mirror of 1 um fingers written as w=15 nf=15 carried
+10% less current at ss_cold than its fingers. The junction geometry stays per finger for
+the same reason: BSIM4 drops the gate edge from each side's perimeter and clips what is left
+at zero, so fingers with no source area of their own cannot be averaged with the others.
+mult enters only the kit's mismatch term, which it scales as for the whole device.
 """
 
 import re
@@ -30,7 +38,6 @@ def number(text):
 
 def merge(lines):
     groups = {}
-    order = []
     kept = []
     for line in lines:
         match = MOS.match(line.rstrip("\n"))
@@ -41,34 +48,27 @@ def merge(lines):
         values = parameters(rest)
         if set(values) - {"ad", "pd", "as", "ps", "w", "l"} or "w" not in values or "l" not in values:
             raise ValueError("unexpected parameters on %s" % name)
-        ends = tuple(sorted((drain, source)))
-        key = (model, ends, gate, bulk, values["l"])
-        flipped = (drain, source) != ends
-        area_d, area_s = number(values.get("ad", "0")), number(values.get("as", "0"))
-        perim_d, perim_s = number(values.get("pd", "0")), number(values.get("ps", "0"))
-        if flipped:
-            area_d, area_s, perim_d, perim_s = area_s, area_d, perim_s, perim_d
+        drain_side = (number(values.get("ad", "0")), number(values.get("pd", "0")))
+        source_side = (number(values.get("as", "0")), number(values.get("ps", "0")))
+        if (drain, drain_side) > (source, source_side):
+            drain, source = source, drain
+            drain_side, source_side = source_side, drain_side
+        key = (model, drain, source, gate, bulk, values["l"], values["w"], drain_side, source_side)
         if key not in groups:
-            groups[key] = {"name": name, "w": 0.0, "nf": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
-            order.append(key)
+            groups[key] = {"name": name, "count": 0}
             kept.append(("mos", key))
-        group = groups[key]
-        group["w"] += number(values["w"])
-        group["nf"] += 1
-        group["ad"] += area_d
-        group["as"] += area_s
-        group["pd"] += perim_d
-        group["ps"] += perim_s
+        groups[key]["count"] += 1
     out = []
     for kind, item in kept:
         if kind == "line":
             out.append(item)
             continue
-        model, (drain, source), gate, bulk, length = item
+        model, drain, source, gate, bulk, length, width, drain_side, source_side = item
         group = groups[item]
-        out.append("%s %s %s %s %s %s ad=%.6g pd=%.6g as=%.6g ps=%.6g w=%.6g l=%s nf=%d" % (
+        out.append("%s %s %s %s %s %s ad=%.6g pd=%.6g as=%.6g ps=%.6g w=%s l=%s mult=%d m=%d" % (
             group["name"], drain, gate, source, bulk, model,
-            group["ad"], group["pd"], group["as"], group["ps"], group["w"], length, group["nf"]))
+            drain_side[0], drain_side[1], source_side[0], source_side[1],
+            width, length, group["count"], group["count"]))
     return out
 
 
