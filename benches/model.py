@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import measure  # noqa: E402
 import model_fit  # noqa: E402
+import post  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -167,7 +168,8 @@ def model_train(folder, name, params_path, params, times):
 
 def fit_corner(folder, header, netlist, temp, run):
     """Transistor runs and fit at one corner; the parameters and the file they are written to."""
-    run_ngspice(folder, "model.sp", transistor_deck(header, netlist))
+    log_path = run_ngspice(folder, "model.sp", transistor_deck(header, netlist))
+    emit("optran_ops", post.fallback_count(log_path))
     params, report = model_fit.fit(folder, temp)
     for name, value in report.items():
         log("fit: %s %.6g" % (name, value))

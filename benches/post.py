@@ -285,7 +285,29 @@ BENCHES = {
     "replica_loop": replica_loop,
     "core_pz": core_pz,
     "tbuf": tbuf,
+    "selftest": lambda run: None,
 }
+
+
+def fallback_count(path):
+    """Operating points in an ngspice log that came from its transient fallback (optran)."""
+    try:
+        with open(path, errors="replace") as handle:
+            log = handle.read()
+    except OSError as error:
+        raise MeasureError("no ngspice log: %s" % error)
+    started = log.count("Note: Transient op started")
+    finished = log.count("Note: Transient op finished successfully")
+    if started != finished:
+        raise MeasureError("transient fallback started %d times, finished %d" % (started, finished))
+    if started:
+        print("post.py: %d operating point(s) in %s came from ngspice's transient fallback"
+              % (started, os.path.basename(path)), file=sys.stderr)
+    return started
+
+
+def fallback(run):
+    emit("optran_ops", fallback_count(os.path.join(run, "run.log")))
 
 
 def main(argv):
@@ -298,6 +320,7 @@ def main(argv):
         return 2
     try:
         BENCHES[argv[1]](run)
+        fallback(run)
     except MeasureError as error:
         print("post.py %s: %s" % (argv[1], error), file=sys.stderr)
         return 1

@@ -229,3 +229,27 @@ class TestBuffer(Run):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Fallback(Run):
+    def write_log(self, text):
+        with open(os.path.join(self.run, "run.log"), "w") as handle:
+            handle.write(text)
+
+    def test_counts_each_fallback(self):
+        once = "Note: Transient op started\nNote: Transient op finished successfully\n"
+        self.write_log("Note: Starting source stepping\n" + once + "Initial Transient Solution\n" + once)
+        self.assertEqual(figures(post.fallback, self.run)["optran_ops"], 2)
+
+    def test_plain_operating_point_gives_zero(self):
+        self.write_log("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+        self.assertEqual(figures(post.fallback, self.run)["optran_ops"], 0)
+
+    def test_unfinished_fallback_fails(self):
+        self.write_log("Note: Transient op started\n")
+        with self.assertRaises(MeasureError):
+            figures(post.fallback, self.run)
+
+    def test_missing_log_fails(self):
+        with self.assertRaises(MeasureError):
+            figures(post.fallback, self.run)
