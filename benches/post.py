@@ -269,6 +269,35 @@ def tbuf(run):
     emit("channel_on_extra_ua", (supply["channel_on_a"] - supply["channel_off_a"]) * 1e6)
 
 
+def line_move(time, out, t_step, settle):
+    """Largest move of out from its level before t_step, up to t_step + settle, in V."""
+    base = measure.mean(time, out, t_step - 500e-9, t_step - 20e-9)
+    window = [i for i, t in enumerate(time) if t_step <= t <= t_step + settle]
+    if not window:
+        raise MeasureError("no samples after the step at %.4g s" % t_step)
+    return max(abs(out[i] - base) for i in window)
+
+
+def injection_line(run):
+    values = measure.read_values(os.path.join(run, "injection_line_values.txt"))
+    time, out, t_hit, charge, _, height = single_hit(run, "injection_line.txt")
+    if height <= 0:
+        raise MeasureError("no positive pulse after the reference hit")
+    gain = height / charge
+    settle = 6e-6
+    moves = []
+    for name in ("hi_step_at", "lo_step_at"):
+        if name not in values:
+            raise MeasureError("injection_line_values.txt has no %s" % name)
+        if values[name] + settle > t_hit:
+            raise MeasureError("the reference hit falls inside the window after %s" % name)
+        moves.append(line_move(time, out, values[name], settle) / gain)
+    emit("gain_mv_fc", gain * 1e3)
+    emit("tp_hi_fc", moves[0])
+    emit("tp_lo_fc", moves[1])
+    emit("line_fc", max(moves))
+
+
 BENCHES = {
     "undershoot": undershoot,
     "peaking": peaking,
@@ -286,6 +315,7 @@ BENCHES = {
     "core_pz": core_pz,
     "tbuf": tbuf,
     "selftest": lambda run: None,
+    "injection_line": injection_line,
 }
 
 

@@ -11,16 +11,22 @@ vdd vdd 0 {vdd}
 * tp_hi rests at 0.5 V, so inj_sel rising moves the bottom plate by -40 mV, 4 fC of electrons.
 .param tplo=0.46
 
+* TEST MODE
+* The channel powers up quiet, with Cinj's bottom plate on vss. inj_en rises at 200 ns and
+* moves the plate onto tp_hi, a step of 50 fC of holes; the burst starts once the channel has
+* recovered from it.
+.param inj_en0=0 inj_on=1 inj_en_at=200n
+
 * SELECT FROM THE SEQUENCER
 * see OUTPUT BUFFERS; the other benches hold sel low through lib/select.sp
 
 * CLOCK AND CONTROLS
-* 40 MHz with 1 ns edges; reset released at 100 ns, start at 300 ns, short burst.
+* 40 MHz with 1 ns edges; reset released at 100 ns, start at 10.3 us, short burst.
 vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 11.5n 25n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 100n 0 101n {vdd})
 rrst rst_src rst_n 50
-vstart start_src 0 pwl(0 0 300n 0 301n {vdd})
+vstart start_src 0 pwl(0 0 10.3u 0 10.301u {vdd})
 rstart start_src start 50
 vlong long_src 0 0
 rlong long_src long 50
@@ -46,8 +52,8 @@ cflag flag 0 5f
 
 .control
 set num_threads=1
-save v(vdd) v(out) v(hit) v(sel) v(done) v(flag) v(busy)
-tran 0.5n 20.8u 0 2n
+save v(vdd) v(out) v(hit) v(sel) v(done) v(flag) v(busy) v(xdut.csa_out)
+tran 0.5n 30.8u 0 2n
 
 * FLAG AFTER DONE
 * No figure unless done rises: the failed measurement voids the run.
@@ -60,6 +66,6 @@ let flag = flag_v / supply gt 0.5
 print flag
 set wr_singlescale
 set wr_vecnames
-wrdata selftest.txt v(out) v(hit) v(sel) v(done) v(flag)
+wrdata selftest.txt v(out) v(hit) v(sel) v(done) v(flag) v(xdut.csa_out)
 .endc
 .end

@@ -253,3 +253,46 @@ class Fallback(Run):
     def test_missing_log_fails(self):
         with self.assertRaises(MeasureError):
             figures(post.fallback, self.run)
+
+
+class InjectionLine(Run):
+    def write_line(self, hi_move, lo_move, gain=25e-3, hi_at=4e-6, lo_at=12e-6, with_values=True):
+        rows = []
+        for step in range(0, 2600):
+            t = step * 10e-9
+            out = 0.5
+            if hi_at <= t < hi_at + 1e-6:
+                out += hi_move
+            if lo_at <= t < lo_at + 1e-6:
+                out += lo_move
+            current = 100e-9 if 20e-6 <= t < 20.01e-6 else 0.0
+            if t >= 20e-6:
+                out += gain * math.exp(1.0 - (t - 20e-6) / 100e-9) * (t - 20e-6) / 100e-9
+            rows.append((t, out, current))
+        write_table(os.path.join(self.run, "injection_line.txt"), ["time", "v(out)", "i(vsense)"], rows)
+        if with_values:
+            with open(os.path.join(self.run, "injection_line_values.txt"), "w") as handle:
+                handle.write("hi_step_at = %g\nlo_step_at = %g\n" % (hi_at, lo_at))
+
+    def test_known_moves(self):
+        self.write_line(2.5e-3, -0.5e-3)
+        values = figures(post.injection_line, self.run)
+        self.assertAlmostEqual(values["gain_mv_fc"], 25, delta=0.5)
+        self.assertAlmostEqual(values["tp_hi_fc"], 0.1, delta=0.005)
+        self.assertAlmostEqual(values["tp_lo_fc"], 0.02, delta=0.001)
+        self.assertAlmostEqual(values["line_fc"], 0.1, delta=0.005)
+
+    def test_worst_line_in_both_orders(self):
+        self.write_line(0.5e-3, -2.5e-3)
+        values = figures(post.injection_line, self.run)
+        self.assertAlmostEqual(values["line_fc"], 0.1, delta=0.005)
+
+    def test_missing_step_times_fail(self):
+        self.write_line(1e-3, 1e-3, with_values=False)
+        with self.assertRaises(MeasureError):
+            figures(post.injection_line, self.run)
+
+    def test_hit_inside_a_window_fails(self):
+        self.write_line(1e-3, 1e-3, lo_at=16e-6)
+        with self.assertRaises(MeasureError):
+            figures(post.injection_line, self.run)

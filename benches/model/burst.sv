@@ -17,7 +17,7 @@ module burst;
     int hits;
 
     tilpz_model #(.PARAMS(PARAMS)) channel (
-        .vdd(vdd), .vss(vss), .in(in), .tp_hi(tp_hi), .tp_lo(tp_lo), .inj_sel(inj_sel), .ith(ith),
+        .vdd(vdd), .vss(vss), .in(in), .tp_hi(tp_hi), .tp_lo(tp_lo), .inj_sel(inj_sel), .inj_en(1'b1), .ith(ith),
         .tp_code(tp_code), .hit(hit), .out(out), .tout(tout), .ten(ten));
 
     selftest sequencer (

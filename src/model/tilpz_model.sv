@@ -11,6 +11,7 @@ module tilpz_model #(
     input  real        tp_hi,
     input  real        tp_lo,    // V
     input  logic       inj_sel,
+    input  logic       inj_en,   // low: Cinj's bottom plate on vss
     input  real        ith,      // threshold current, A
     input  logic [3:0] tp_code,
     output logic       hit,
@@ -21,7 +22,7 @@ module tilpz_model #(
 
     real vref, cinj;
     logic tick;
-    real i_rise, i_fall;
+    real i_rise, i_fall, i_enable;
     real v, i1, a, o;
 
     initial begin
@@ -30,25 +31,37 @@ module tilpz_model #(
         tick = 1'b0;
         i_rise = 0.0;
         i_fall = 0.0;
+        i_enable = 0.0;
     end
 
     always #(STEP_NS) tick = !tick;
 
     // INJECTION
-    // Each edge of inj_sel moves Cinj's bottom plate by tp_hi - tp_lo in 2 ns.
-    always @(posedge inj_sel) begin
+    // With inj_en high, each edge of inj_sel moves Cinj's bottom plate by tp_hi - tp_lo in
+    // 2 ns. An edge of inj_en moves it between vss and the selected line.
+    always @(posedge inj_sel) if (inj_en) begin
         i_rise = cinj * (tp_hi - tp_lo) / 2e-9;
         #2 i_rise = 0.0;
     end
 
-    always @(negedge inj_sel) begin
+    always @(negedge inj_sel) if (inj_en) begin
         i_fall = cinj * (tp_hi - tp_lo) / 2e-9;
         #2 i_fall = 0.0;
     end
 
+    always @(posedge inj_en) begin
+        i_enable = -cinj * ((inj_sel ? tp_lo : tp_hi) - vss) / 2e-9;
+        #2 i_enable = 0.0;
+    end
+
+    always @(negedge inj_en) begin
+        i_enable = cinj * ((inj_sel ? tp_lo : tp_hi) - vss) / 2e-9;
+        #2 i_enable = 0.0;
+    end
+
     // SIGNAL CHAIN
     tilpz_csa #(.PARAMS(PARAMS), .STEP_NS(STEP_NS)) csa (
-        .tick(tick), .in(in + i_rise - i_fall), .v(v));
+        .tick(tick), .in(in + i_rise - i_fall + i_enable), .v(v));
 
     tilpz_pz #(.PARAMS(PARAMS), .STEP_NS(STEP_NS)) pz (
         .tick(tick), .v(v), .i1(i1));

@@ -51,7 +51,7 @@ module selftest_tb;
     // The file name comes as a macro, because Icarus does not pass a parameter on to a string
     // parameter.
     tilpz_model #(.PARAMS(`MODEL_PARAMS)) channel (
-        .vdd(vdd), .vss(vss), .in(detector), .tp_hi(tp_hi), .tp_lo(tp_lo), .inj_sel(inj_sel),
+        .vdd(vdd), .vss(vss), .in(detector), .tp_hi(tp_hi), .tp_lo(tp_lo), .inj_sel(inj_sel), .inj_en(1'b1),
         .ith(ith), .tp_code(tp_code), .hit(model_hit), .out(out), .tout(tout), .ten(1'b0)
     );
 
