@@ -122,6 +122,23 @@ Parameters and registers
      - 1
      - output
 
+Test mode
+---------
+
+In use the channel's inj_en is low. The bottom plate of the injection capacitor then sits on
+the channel's own vss, and the switches to tp_hi and tp_lo are off, so that noise on these
+lines, which every channel of a chip shares, stays out of the input. The injection_line row
+holds a 10 mV step on either line to 0.05 fC at out. A test starts by raising inj_en, which
+moves the plate from vss onto tp_hi, and ends by lowering it again.
+
+Each of these edges moves Cinj tp_hi into the input (50 fC of holes for tp_hi at 0.5 V on
+the way in, the same charge as electrons on the way out). out goes to a rail for about 2 us
+and may give one hit as it recovers, so the readout ignores hits for 10 us after either edge
+of inj_en, and start is raised no earlier than 10 us after inj_en. In the selftest bench
+inj_en rises at 200 ns and start at 10.3 us. In its run at tt (``signoff sim
+signoff/tilpz.toml selftest --corner tt``, schematic blocks) one hit rose 1.65 us after the
+edge, and out was back within 5 mV of its earlier baseline 6.4 us after it.
+
 Timing
 ------
 
@@ -194,7 +211,7 @@ The selftest bench (benches/selftest.sp) runs the four-pulse burst on the extrac
 the schematics of the other blocks. The sequencer runs in ngspice's d_cosim with Icarus
 (simulation "ivlng", build/rtl/selftest_cosim.vvp from ``make rtl``), and each of its
 outputs passes a sky130_fd_sc_hd__buf_2 on vdd, so that inj_sel has the edges of a real
-driver. tp_lo is 0.46 V for 4 fC, ith is 1 uA (about 1 fC) and the code is 8, the code
+driver. inj_en rises at 200 ns and start at 10.3 us. tp_lo is 0.46 V for 4 fC, ith is 1 uA (about 1 fC) and the code is 8, the code
 calibrated at tt, at every corner. flag is read 25 ns after done rises, and the bench gives
 no figure if done never rises.
 

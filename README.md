@@ -17,7 +17,7 @@ no rate-dependent baseline.
   |      |                                                                 |  vref + ith Rth --'
  Cinj    fbres (Mf, replica Mr) --- vgf ---> pz copies                     +--|>tbuf--- tout (ten)
   |                                                       tp_code[3:0] trims Rsh, R2 and R3
- inj <--- tp_hi, tp_lo, inj_sel          bias: beta multiplier with start-up and boot; vref: 1/20 CSA replica
+ inj <--- tp_hi, tp_lo, inj_sel, inj_en       bias: beta multiplier with start-up and boot; vref: 1/20 CSA replica
 ```
 
 A self-test sequencer in SystemVerilog (src/rtl/selftest.sv) fires bursts of 4 fC test
@@ -45,7 +45,8 @@ layout/core.tcl draws.
 | hit | output | comparator, high while out is above vref + ith Rth |
 | ith | input | threshold current into the pin, 1 uA is about 1 fC (Rth 25 kOhm) |
 | tp_code[3:0] | input | peaking-time code, see doc/trim.rst |
-| tp_hi, tp_lo, inj_sel | input | injection: a falling step on tp_hi with inj_sel low injects -100 fF times the step; keep tp_hi and tp_lo between 0 and 0.6 V |
+| tp_hi, tp_lo, inj_sel | input | injection: with inj_en high, a falling step on tp_hi with inj_sel low injects -100 fF times the step; keep tp_hi and tp_lo between 0 and 0.6 V |
+| inj_en | input | test mode, digital; low in use, which holds the injection capacitor on the channel's own vss and off the shared lines |
 | ten | input | test buffer enable, digital; low in use |
 | tout | output | copy of out plus one Vsg while ten is high, for a tester's 10 pF probe; pulled to vss while ten is low |
 
