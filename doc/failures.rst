@@ -357,3 +357,11 @@ Merged fingers slower at the slow corners
   within 0.002 points on the core's other rows at every corner (signoff sim of decay,
   core_pz and replica_loop with signoff/core.toml and with a copy pointing at the merged
   netlist, 2026-12-23).
+
+Shared injection line into every input
+  With the injection capacitor's bottom plate always on tp_hi or tp_lo, 1 mV of noise on
+  tp_hi put about 620 e into every channel of a chip at once, since the lines are shared.
+  Fix: a test-mode pin, inj_en. While it is low, the plate sits on the channel's own vss
+  through its own switch and both line switches are off. A 10 mV step on tp_hi now moves out
+  by 1.3e-8 fC at tt (injection_line), against 0.99 fC with inj_en high. Entering test mode
+  moves the plate by tp_hi, so the self-test raises inj_en 10 us before its burst.
