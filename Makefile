@@ -4,8 +4,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-LEAVES := csa fbres pz shaper disc tbuf bias inj
-CELLS := core shaper disc tbuf bias inj
+LEAVES := csa fbres pz shaper disc tbuf bias inj fbias
+CELLS := core shaper disc tbuf bias inj fbias
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold fs_hot
 

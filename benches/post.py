@@ -181,6 +181,10 @@ def replica_loop(run):
     loop_margin(run, {"replica": False})
 
 
+def fbias_loop(run):
+    loop_margin(run, {"fbias": False})
+
+
 def shaper_loop(run):
     loop_margin(run, {"a1": True, "a2": True, "a2_on": True})
 
@@ -312,6 +316,7 @@ BENCHES = {
     "channel_temp": channel_temp,
     "decay": decay,
     "replica_loop": replica_loop,
+    "fbias_loop": fbias_loop,
     "core_pz": core_pz,
     "tbuf": tbuf,
     "selftest": lambda run: None,

@@ -7,9 +7,9 @@ vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 * CHANNEL
 * As in the other benches, but with the core and the blocks around it placed here, so that the
 * core's supply current, which is the CSA's load and input current, has its own meter.
-xcore in csa_out vg1 vref ib_ref ib_fb vbp vcasp vcasn vdd_core 0 core
+xcore in csa_out vg1 vref ib_ref vgr vdr vbp vcasp vcasn vdd_core 0 core
 vcore vdd vdd_core 0
-xp vdd 0 in tp_hi tp_lo sel en ith c3 c2 c1 c0 hit out tout ten vg1 vref ib_ref ib_fb vbp vcasp vcasn periphery
+xp vdd 0 in tp_hi tp_lo sel en ith c3 c2 c1 c0 hit out tout ten vg1 vref ib_ref vgr vdr vbp vcasp vcasn periphery
 .nodeset v(xcore.vgf)=0.25
 .include lib/fixture.sp
 .include lib/select.sp

@@ -9,8 +9,8 @@ C {devices/iopin.sym} 40 -480 0 0 {name=p1 lab=in}
 C {devices/iopin.sym} 40 -450 0 0 {name=p2 lab=out}
 C {devices/opin.sym} 40 -420 0 0 {name=p3 lab=vgf}
 C {devices/iopin.sym} 40 -390 0 0 {name=p4 lab=vref}
-C {devices/iopin.sym} 40 -360 0 0 {name=p5 lab=ib_fb}
-C {devices/iopin.sym} 40 -330 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} 40 -360 0 0 {name=p5 lab=vgr}
+C {devices/iopin.sym} 40 -330 0 0 {name=p6 lab=vdr}
 C {devices/iopin.sym} 40 -300 0 0 {name=p7 lab=vss}
 T {FEEDBACK} 240 -520 0 0 0.3 0.3 {}
 T {Mf's n-well is on out, so its current grows exponentially with the output after a hit.} 240 -490 0 0 0.2 0.2 {}
@@ -21,38 +21,27 @@ C {devices/lab_pin.sym} 320 -370 2 0 {name=l3 lab=in}
 C {devices/lab_pin.sym} 320 -400 2 0 {name=l4 lab=out}
 T {Mf, W/L 30 and 188 um2: weak inversion, 3 % unit mismatch} 345 -395 0 0 0.2 0.2 {}
 T {REPLICA} 640 -520 0 0 0.3 0.3 {}
-T {Mr sits at vref like Mf, so vgf sets Mf near 10 Mohm at zero bias.} 640 -490 0 0 0.2 0.2 {}
+T {Mr's source and well sit at vref. The feedback bias holds its drain vdr about 50 mV below
+and drives its gate vgr until it carries Ir, so vgr sets Mf near 10 Mohm at every corner.} 640 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -400 0 0 {name=M2 W=150 L=2.5 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -430 2 0 {name=l5 lab=vref}
-C {devices/lab_pin.sym} 680 -400 0 0 {name=l6 lab=vgfr}
-C {devices/lab_pin.sym} 720 -370 2 0 {name=l7 lab=vgfr}
+C {devices/lab_pin.sym} 680 -400 0 0 {name=l6 lab=vgr}
+C {devices/lab_pin.sym} 720 -370 2 0 {name=l7 lab=vdr}
 C {devices/lab_pin.sym} 720 -400 2 0 {name=l8 lab=vref}
-T {Mr, two Mf units at 3.3 nA each} 745 -395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -260 0 0 {name=M4 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 -290 2 0 {name=l9 lab=vgf}
-C {devices/lab_pin.sym} 680 -260 0 0 {name=l10 lab=ib_fb}
-C {devices/lab_pin.sym} 720 -230 2 0 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 720 -260 2 0 {name=l12 lab=vss}
-T {one unit: 6.7 nA, decay near 5 us} 745 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -260 0 0 {name=M3 W=15 L=4 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -290 2 0 {name=l13 lab=ib_fb}
-C {devices/lab_pin.sym} 980 -260 0 0 {name=l14 lab=ib_fb}
-C {devices/lab_pin.sym} 1020 -230 2 0 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 1020 -260 2 0 {name=l16 lab=vss}
-T {15 units take ib_fb, 100 nA} 1045 -255 0 0 0.2 0.2 {}
+T {Mr, two Mf units} 745 -395 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -400 0 0 {name=C1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -430 2 0 {name=l17 lab=vgf}
 C {devices/lab_pin.sym} 1000 -370 2 0 {name=l18 lab=out}
 T {2 pF to out: the Mf gates follow out during a pulse,
 so their gate capacitance leaves the CSA's load. vgf
-returns to the replica's level over about 16 us.} 1045 -395 0 0 0.2 0.2 {}
-T {vdd is not used by a device here. It is the n-well guard of the drawn row.} 240 -150 0 0 0.2 0.2 {}
+returns to vgr's level over about 16 us.} 1045 -395 0 0 0.2 0.2 {}
+T {The Mf row's n-well is on out and is ringed by its own out tap; no vdd guard is drawn around it.} 240 -150 0 0 0.2 0.2 {}
 T {ISOLATION} 1400 -520 0 0 0.3 0.3 {}
-T {Mr's 3 pF of gate would hold vgf while out moves, and load the CSA through C1 and the
+T {Mr's 0.8 pF of gate would hold vgf while out moves, and load the CSA through C1 and the
 Mf and copy gates. 200 kOhm lets vgf follow out above 100 kHz; the copies share vgf, so
 the pole-zero match does not depend on it.} 1400 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1460 -400 0 0 {name=R1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1460 -430 2 0 {name=lr1a lab=vgfr}
+C {devices/lab_pin.sym} 1460 -430 2 0 {name=lr1a lab=vgr}
 C {devices/lab_pin.sym} 1460 -370 2 0 {name=lr1b lab=rs1}
 C {devices/lab_pin.sym} 1440 -400 0 0 {name=lr1c lab=vss}
 T {50 kOhm, one of four in series} 1485 -405 0 0 0.2 0.2 {}

@@ -1,11 +1,13 @@
 * CORE AND ITS NEIGHBOURS
-* The bias block feeds core, and the shaper holds vg1 at its virtual ground as in the channel.
+* The bias block and the feedback bias feed the core, and the shaper holds vg1 at its virtual ground as in the channel.
 * The shaper runs at code 8 without calibration, so that each figure depends on the core.
 .include ../../build/spice/shaper.spice
 .include ../../build/spice/bias.spice
-xcore in csa_out vg1 vref ib_ref ib_fb vbp vcasp vcasn vdd 0 core
+.include ../../build/spice/fbias.spice
+xcore in csa_out vg1 vref ib_ref vgr vdr vbp vcasp vcasn vdd 0 core
 xshaper vg1 out vref tp3 tp2 tp1 tp0 ib1 ib2 boot vdd 0 shaper
 xbias vbp vcasp vcasn ib_ref ib_fb ib1 ib2 ib_disc ib_tbuf ten boot vdd 0 bias
+xfbias vgr vdr vref ib_fb boot vdd 0 fbias
 rten ten 0 1k
 rtp3 tp3 vdd 1k
 rtp2 tp2 0 1k
