@@ -346,7 +346,8 @@ proc draw_row {x0 y0} {
     rect metal3 [expr {$left - 2.4}] [expr {$cy + 7.6}] [expr {$right + 2.4}] [expr {$cy + 8.4}]
 
     # REPLICA
-    # Even strips are the source (vref), odd strips the drain (vgf).
+    # Even strips are the source (vref), odd strips the drain (vdr) on their own track. The
+    # gate strap is vgr, from the feedback bias through the isolation string.
     set mx [expr {$rowend + 2.0}]
     set mw [expr {12 * 2.79 + 1.14}]
     place sky130_fd_pr__pfet_01v8_lvt row_mr $mx $ry w 12.5 l 2.5 nf 12 guard 1
@@ -362,8 +363,6 @@ proc draw_row {x0 y0} {
     set xend [expr {$mx + $mw + 0.265}]
     rect metal2 [expr {$mx + 0.3}] [expr {$cy - 2.3}] $xend [expr {$cy + 2.3}]
     rect metal2 [expr {$mx + 0.3}] [expr {$cy + 3.4}] [expr {$mx + $mw - 0.3}] [expr {$cy + 5.9}]
-    rect metal2 [expr {$mx + 3.06}] [expr {$cy + 5.0}] [expr {$mx + 3.66}] [expr {$bus1 - 0.1}]
-    rect via1 [expr {$mx + 3.06}] [expr {$bus0 + 0.2}] [expr {$mx + 3.66}] [expr {$bus1 - 0.2}]
 
     # vgf bus
     rect metal1 [expr {$rx + 2 * $pitch + 0.735}] $bus0 [expr {$mx - 0.8}] $bus1
@@ -411,51 +410,14 @@ proc draw_row {x0 y0} {
     rect metal2 [expr {$mx + 0.8}] [expr {$bus0 + 0.1}] [expr {$mx + 1.4}] [expr {$y0 + 23.5}]
     rect via1 [expr {$mx + 0.95}] [expr {$bus0 + 0.2}] [expr {$mx + 1.25}] [expr {$bus1 - 0.2}]
 
-    # DIVIDER
-    # M4 sits between the M3 fingers. Even strips are the source (vss), odd strips the drain.
-    set nx [expr {$x0 + 2.0}]
-    set ny [expr {$y0 + 18.5}]
-    set base $nx
-    foreach {name nf} {row_m3a 7 row_m4 1 row_m3b 8} {
-        place sky130_fd_pr__nfet_01v8 $name $base $ny w 1 l 4 nf $nf guard 1 topc 1 botc 0
-        set width [expr {$nf * 4.29 + 1.14}]
-        for {set k 0} {$k <= $nf} {incr k} {
-            set sx [expr {$base + 0.57 + 4.29 * $k}]
-            if {$k % 2 == 0} {
-                rect metal1 [expr {$sx - 0.115}] [expr {$ny - 1.3}] [expr {$sx + 0.115}] [expr {$ny + 0.6}]
-            } elseif {$name eq "row_m4"} {
-                rect metal1 [expr {$sx - 0.13}] [expr {$ny + 0.475}] [expr {$sx + 0.13}] [expr {$ny + 1.475}]
-                rect via1 [expr {$sx - 0.13}] [expr {$ny + 0.575}] [expr {$sx + 0.13}] [expr {$ny + 1.375}]
-                rect metal2 [expr {$sx - 0.3}] $bus0 [expr {$sx + 0.3}] [expr {$ny + 1.45}]
-                rect via1 [expr {$sx - 0.3}] [expr {$bus0 + 0.2}] [expr {$sx + 0.3}] [expr {$bus1 - 0.2}]
-            } else {
-                rect metal1 [expr {$sx - 0.115}] [expr {$ny + 1.4}] [expr {$sx + 0.115}] [expr {$ny + 1.7}]
-            }
-        }
-        rect metal1 [expr {$base + 0.455}] [expr {$ny + 1.635}] [expr {$base + $width - 0.455}] [expr {$ny + 2.7}]
-        set base [expr {$base + $width}]
-    }
-
-    # substrate ring to vss
-    rect locali [expr {$nx - 0.085}] [expr {$ny + 0.5}] [expr {$nx + 0.655}] [expr {$ny + 1.45}]
-    rect locali [expr {$base - 0.655}] [expr {$ny + 0.5}] [expr {$base + 0.085}] [expr {$ny + 1.45}]
-
-    # vss and ib_fb rails
-    rect metal1 $x0 [expr {$ny - 1.3}] [expr {$base - 0.3}] [expr {$ny - 0.5}]
-    rect metal1 $x0 [expr {$ny + 2.6}] [expr {$base - 0.3}] [expr {$ny + 3.6}]
-    rect via1 [expr {$x0 + 0.3}] [expr {$ny - 1.2}] [expr {$x0 + 0.9}] [expr {$ny - 0.6}]
-    rect via1 [expr {$x0 + 0.3}] [expr {$ny + 2.8}] [expr {$x0 + 0.9}] [expr {$ny + 3.4}]
-    rect metal2 $x0 [expr {$ny - 1.3}] [expr {$x0 + 1.2}] [expr {$ny - 0.5}]
-    rect metal2 $x0 [expr {$ny + 2.6}] [expr {$x0 + 1.2}] [expr {$ny + 3.6}]
-
     # PINS
     return [list \
         in    metal2 [expr {$mid - 0.6}] $y0 [expr {$mid + 0.6}] [expr {$y0 + 1.0}] \
         out   metal2 $x0 [expr {$cy - 2.3}] [expr {$x0 + 1.0}] [expr {$cy + 2.3}] \
         vg1   metal2 $x0 [expr {$cy + 3.4}] [expr {$x0 + 1.0}] [expr {$cy + 5.9}] \
         vref  metal2 [expr {$xend - 1.0}] [expr {$cy - 2.3}] $xend [expr {$cy + 2.3}] \
-        ib_fb metal2 $x0 [expr {$ny + 2.6}] [expr {$x0 + 1.0}] [expr {$ny + 3.6}] \
-        vss   metal2 $x0 [expr {$ny - 1.3}] [expr {$x0 + 1.0}] [expr {$ny - 0.5}]]
+        vdr   metal2 [expr {$mx + $mw - 2.0}] [expr {$cy + 3.4}] [expr {$mx + $mw - 1.0}] [expr {$cy + 5.9}] \
+        vgr   metal2 [expr {$x0 + 70.0}] [expr {$y0 + 22.9}] [expr {$x0 + 71.0}] [expr {$y0 + 23.5}]]
 }
 
 # MIM ARRAY
@@ -543,14 +505,6 @@ rect via2 82.6 119.0 83.4 122.0
 rect metal3 82.4 118.8 101.6 122.0
 rect via3 100.6 119.0 101.4 121.8
 
-# vss: the CSA's rail to the row's substrate ring
-rect metal2 95.5 101.42 97.5 106.5
-rect via1 95.7 105.6 97.3 106.4
-rect metal1 -72.0 105.5 97.5 106.5
-rect metal1 -72.0 105.5 -71.0 130.0
-rect metal1 -72.0 129.2 -68.8 130.0
-rect via1 -69.8 129.3 -69.0 129.9
-
 # bias inputs leave to the right
 foreach {y0 y1} {23.21 23.91 25.37 26.17 30.27 32.27 41.88 42.88} {
     rect metal3 97.5 $y0 106.0 $y1
@@ -562,8 +516,9 @@ pin out metal3 -10.0 23.51 -6.5 25.97
 pin vg1 metal4 -70.0 60.0 -68.8 62.0
 pin vref metal4 100.4 60.0 101.6 62.0
 pin ib_ref metal3 105.0 30.27 106.0 32.27
-pin ib_fb metal2 -70.0 133.1 -69.0 134.1
 pin vbp metal3 105.0 41.88 106.0 42.88
+pin vgr metal2 0.0 134.9 1.0 135.5
+pin vdr metal2 79.0 124.0 80.0 126.4
 pin vcasp metal3 105.0 25.37 106.0 26.17
 pin vcasn metal3 105.0 23.21 106.0 23.91
 pin vdd metal2 16.9 100.0 37.1 101.42

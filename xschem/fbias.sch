@@ -16,13 +16,13 @@ T {Mr in the core carries Ir at a fixed Vsd of Ia Ra, about 50 mV: the loop move
 sits at vrx. vgr then sets Mf's conductance through the same weak-inversion law at every corner, whatever
 its threshold. 50 mV keeps the pair's offset at under 1% of decay per mV.} 0 -840 0 0 0.25 0.25 {}
 T {CURRENTS} 240 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 280 -660 0 0 {name=M1 W=1 L=4 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 280 -660 0 0 {name=M1 W=1 L=4 nf=1 mult=11 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -690 2 0 {name=l1 lab=ib_fb}
 C {devices/lab_pin.sym} 260 -660 0 0 {name=l2 lab=ib_fb}
 C {devices/lab_pin.sym} 300 -630 2 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 300 -660 2 0 {name=l4 lab=vss}
-T {diode, 5 units of 1 um for ib_fb's 90 nA} 325 -665 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 280 -540 0 0 {name=M2 W=1 L=4 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
+T {diode, 11 units of 1 um for ib_fb's 90 nA} 325 -665 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 -540 0 0 {name=M2 W=1 L=4 nf=1 mult=11 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -570 2 0 {name=l5 lab=vrx}
 C {devices/lab_pin.sym} 260 -540 0 0 {name=l6 lab=ib_fb}
 C {devices/lab_pin.sym} 300 -510 2 0 {name=l7 lab=vss}
@@ -33,33 +33,18 @@ C {devices/lab_pin.sym} 300 -450 2 0 {name=l9 lab=vdr}
 C {devices/lab_pin.sym} 260 -420 0 0 {name=l10 lab=ib_fb}
 C {devices/lab_pin.sym} 300 -390 2 0 {name=l11 lab=ir1}
 C {devices/lab_pin.sym} 300 -420 2 0 {name=l12 lab=vss}
-T {Ir: one unit over five in series, about 3.6 nA, for a decay near 5 us} 325 -425 0 0 0.2 0.2 {}
+T {Ir: one unit over two in series, about 4 nA, for a decay near 5 us on the extracted core} 325 -425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 280 -330 0 0 {name=M4 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -360 2 0 {name=l13 lab=ir1}
 C {devices/lab_pin.sym} 260 -330 0 0 {name=l14 lab=ib_fb}
-C {devices/lab_pin.sym} 300 -300 2 0 {name=l15 lab=ir2}
+C {devices/lab_pin.sym} 300 -300 2 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 300 -330 2 0 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 280 -240 0 0 {name=M5 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 300 -270 2 0 {name=l17 lab=ir2}
-C {devices/lab_pin.sym} 260 -240 0 0 {name=l18 lab=ib_fb}
-C {devices/lab_pin.sym} 300 -210 2 0 {name=l19 lab=ir3}
-C {devices/lab_pin.sym} 300 -240 2 0 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 280 -150 0 0 {name=M6 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 300 -180 2 0 {name=l21 lab=ir3}
-C {devices/lab_pin.sym} 260 -150 0 0 {name=l22 lab=ib_fb}
-C {devices/lab_pin.sym} 300 -120 2 0 {name=l23 lab=ir4}
-C {devices/lab_pin.sym} 300 -150 2 0 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 280 -60 0 0 {name=M17 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 300 -90 2 0 {name=l67 lab=ir4}
-C {devices/lab_pin.sym} 260 -60 0 0 {name=l68 lab=ib_fb}
-C {devices/lab_pin.sym} 300 -30 2 0 {name=l69 lab=vss}
-C {devices/lab_pin.sym} 300 -60 2 0 {name=l70 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 640 -660 0 0 {name=M7 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 -660 0 0 {name=M7 W=1 L=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 -690 2 0 {name=l25 lab=pb}
 C {devices/lab_pin.sym} 620 -660 0 0 {name=l26 lab=ib_fb}
 C {devices/lab_pin.sym} 660 -630 2 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 660 -660 2 0 {name=l28 lab=vss}
-T {one unit, 18 nA into the PMOS diode} 685 -665 0 0 0.2 0.2 {}
+T {two units, 16 nA into the PMOS diode} 685 -665 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 -540 0 0 {name=M8 W=1 L=4 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 -570 2 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 620 -540 0 0 {name=l30 lab=pb}
@@ -71,7 +56,7 @@ C {devices/lab_pin.sym} 660 -450 2 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 620 -420 0 0 {name=l34 lab=pb}
 C {devices/lab_pin.sym} 660 -390 2 0 {name=l35 lab=tailm}
 C {devices/lab_pin.sym} 660 -420 2 0 {name=l36 lab=vdd}
-T {tail, two units in series, 2.2 nA: gm near 35 nS} 685 -425 0 0 0.2 0.2 {}
+T {tail, two units in series, 2 nA: gm near 30 nS} 685 -425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 -420 0 0 {name=M18 W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 -450 2 0 {name=l71 lab=tailm}
 C {devices/lab_pin.sym} 820 -420 0 0 {name=l72 lab=pb}
@@ -82,7 +67,7 @@ C {devices/lab_pin.sym} 660 -330 2 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l38 lab=pb}
 C {devices/lab_pin.sym} 660 -270 2 0 {name=l39 lab=vgr}
 C {devices/lab_pin.sym} 660 -300 2 0 {name=l40 lab=vdd}
-T {second-stage load, 5 units, 22 nA} 685 -305 0 0 0.2 0.2 {}
+T {second-stage load, 5 units, 20 nA} 685 -305 0 0 0.2 0.2 {}
 T {VRX} 1040 -760 0 0 0.3 0.3 {}
 T {Ra, ten 50 kOhm segments from vref: Ia Ra near 50 mV} 1040 -730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1080 -660 0 0 {name=R1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
@@ -155,7 +140,7 @@ C {devices/lab_pin.sym} 1700 -210 2 0 {name=l57 lab=vgr}
 C {devices/lab_pin.sym} 1660 -180 0 0 {name=l58 lab=x}
 C {devices/lab_pin.sym} 1700 -150 2 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1700 -180 2 0 {name=l60 lab=vss}
-T {output, ten times a mirror side: x sits about 25 mV above the mirror gate to carry the load's 22 nA, 0.3 mV at the input} 1725 -185 0 0 0.2 0.2 {}
+T {output, ten times a mirror side: x sits about 25 mV above the mirror gate to carry the load's 20 nA, 0.3 mV at the input} 1725 -185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 -320 0 0 {name=C1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=5 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -350 2 0 {name=l61 lab=vgr}
 C {devices/lab_pin.sym} 1680 -290 2 0 {name=l62 lab=x}
