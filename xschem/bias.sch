@@ -147,37 +147,6 @@ C {devices/lab_pin.sym} 2320 -540 0 0 {name=l71 lab=fbd}
 C {devices/lab_pin.sym} 2360 -510 2 0 {name=l72 lab=ib_fb}
 C {devices/lab_pin.sym} 2360 -540 2 0 {name=l73 lab=vdd}
 T {W/L 1/25 of diode, 90 nA} 2385 -545 0 0 0.2 0.2 {}
-T {FEEDBACK BOOST} 2720 -920 0 0 0.3 0.3 {}
-T {While C1 is low, ib_fb carries 10 uA more, so
-the feedback replica pulls vgf down and Mf
-conducts. Without it the CSA can rest at the
-rail with Mf off for over 100 us at ss_cold.
-The boost ends at about half the boot time,
-so vref settles before the filters are released.} 2720 -890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2760 -780 0 0 {name=MD1 W=5 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2780 -810 2 0 {name=l74 lab=vdd}
-C {devices/lab_pin.sym} 2740 -780 0 0 {name=l75 lab=vbp_src}
-C {devices/lab_pin.sym} 2780 -750 2 0 {name=l76 lab=fb_boost}
-C {devices/lab_pin.sym} 2780 -780 2 0 {name=l77 lab=vdd}
-T {one load finger, 10 uA} 2805 -785 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2760 -660 0 0 {name=MD2 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2780 -690 2 0 {name=l78 lab=fb_boost}
-C {devices/lab_pin.sym} 2740 -660 0 0 {name=l79 lab=boost}
-C {devices/lab_pin.sym} 2780 -630 2 0 {name=l80 lab=ib_fb}
-C {devices/lab_pin.sym} 2780 -660 2 0 {name=l81 lab=vss}
-T {on while boost is high} 2805 -665 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2760 -540 0 0 {name=MD3 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2780 -570 2 0 {name=l82 lab=boost}
-C {devices/lab_pin.sym} 2740 -540 0 0 {name=l83 lab=tcap}
-C {devices/lab_pin.sym} 2780 -510 2 0 {name=l84 lab=vss}
-C {devices/lab_pin.sym} 2780 -540 2 0 {name=l85 lab=vss}
-T {strong side, low threshold} 2805 -545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2760 -420 0 0 {name=MD4 W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2780 -450 2 0 {name=l86 lab=vdd}
-C {devices/lab_pin.sym} 2740 -420 0 0 {name=l87 lab=tcap}
-C {devices/lab_pin.sym} 2780 -390 2 0 {name=l88 lab=boost}
-C {devices/lab_pin.sym} 2780 -420 2 0 {name=l89 lab=vdd}
-T {weak side} 2805 -425 0 0 0.2 0.2 {}
 T {SINKS} 3140 -920 0 0 0.3 0.3 {}
 T {The sinks take n1 through a filter of about 100 kHz,
 so that the noise of the core does not reach
