@@ -15,6 +15,7 @@ ELECTRONS_PER_FC = 6241.509
 STARTUP_TYPICAL_A = 5.2e-6  # core current of the bias at tt, 1.8 V, 27 C
 READY_CURRENT_SHARE = 0.01  # CSA input current, of its DC value
 READY_OUT_V = 2e-3  # out, from its DC value
+FBIAS_SETTLE_V = 10e-3  # vgr, from its DC value
 LOAD_HZ = 10e6  # well below the probe source's pole, far above any leakage corner
 
 
@@ -204,7 +205,7 @@ def startup(run):
     emit("time_us", delay * 1e6)
 
     dc = measure.read_values(os.path.join(run, "ready_values.txt"))
-    for name in ("input_dc", "out_dc"):
+    for name in ("input_dc", "out_dc", "vgr_dc"):
         if name not in dc:
             raise MeasureError("ready_values.txt holds no %s" % name)
     if dc["input_dc"] <= 0:
@@ -215,6 +216,8 @@ def startup(run):
     emit("input_entry_us", input_entry * 1e6)
     emit("out_entry_us", out_entry * 1e6)
     emit("ready_us", max(input_entry, out_entry) * 1e6)
+    vgr_entry = measure.band_entry(time, column(table, "v(vgr)"), dc["vgr_dc"], FBIAS_SETTLE_V, ramp_end)
+    emit("vgr_entry_us", vgr_entry * 1e6)
 
 
 def decay(run):

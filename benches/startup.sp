@@ -23,18 +23,19 @@ set num_threads=1
 op
 let input_dc = i(vcore)
 let out_dc = v(out)
-print input_dc out_dc > ready_values.txt
+let vgr_dc = v(vgr)
+print input_dc out_dc vgr_dc > ready_values.txt
 
 * RAMP
 * R1's own current is the core current of the bias, at this corner's resistance.
-save @r.xp.xbias.xr1.rbody[i] i(vcore) v(out)
-tran 20n 100u 0 50n uic
+save @r.xp.xbias.xr1.rbody[i] i(vcore) v(out) v(vgr)
+tran 20n 400u 0 100n uic
 let bias_current = -@r.xp.xbias.xr1.rbody[i]
 let input_current = i(vcore)
 let output = v(out)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt bias_current input_current output
+wrdata startup.txt bias_current input_current output v(vgr)
 let ramp_end = 10u
 print ramp_end > startup_values.txt
 .endc

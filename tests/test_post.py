@@ -125,7 +125,7 @@ class Channel(Run):
 
 
 class Startup(Run):
-    def write_startup(self, final_amps, tau, input_tau=2e-6, out_tau=3e-6, dc=True):
+    def write_startup(self, final_amps, tau, input_tau=2e-6, out_tau=3e-6, dc=True, vgr_tau=8e-6):
         # The bias current rises after the ramp; the CSA current and out approach their
         # DC values (400 uA and 0.5 V) from zero and from 50 mV above.
         rows = []
@@ -135,13 +135,15 @@ class Startup(Run):
             current = 0 if t < 10e-6 else final_amps * (1 - math.exp(-late / tau))
             csa = 400e-6 * (1 - math.exp(-late / input_tau))
             out = 0.5 + 50e-3 * math.exp(-late / out_tau)
-            rows.append((t, current, csa, out))
-        write_table(os.path.join(self.run, "startup.txt"), ["time", "bias_current", "input_current", "output"], rows)
+            vgr = 0.4 + 0.1 * math.exp(-late / vgr_tau)
+            rows.append((t, current, csa, out, vgr))
+        write_table(os.path.join(self.run, "startup.txt"),
+                    ["time", "bias_current", "input_current", "output", "v(vgr)"], rows)
         with open(os.path.join(self.run, "startup_values.txt"), "w") as handle:
             handle.write("ramp_end = 1.0e-05\n")
         if dc:
             with open(os.path.join(self.run, "ready_values.txt"), "w") as handle:
-                handle.write("input_dc = 4.0e-04\nout_dc = 5.0e-01\n")
+                handle.write("input_dc = 4.0e-04\nout_dc = 5.0e-01\nvgr_dc = 4.0e-01\n")
 
     def test_known_delay(self):
         self.write_startup(5e-6, 1e-6)
@@ -162,6 +164,12 @@ class Startup(Run):
         self.write_startup(5e-6, 1e-6, input_tau=1e-6, out_tau=4e-6)
         values = figures(post.startup, self.run)
         self.assertAlmostEqual(values["ready_us"], 4 * math.log(25), delta=0.05)
+
+    def test_vgr_entry(self):
+        self.write_startup(5e-6, 1e-6, vgr_tau=8e-6)
+        self.assertAlmostEqual(figures(post.startup, self.run)["vgr_entry_us"], 8 * math.log(10), delta=0.05)
+        self.write_startup(5e-6, 1e-6, vgr_tau=4e-6)
+        self.assertAlmostEqual(figures(post.startup, self.run)["vgr_entry_us"], 4 * math.log(10), delta=0.05)
 
     def test_missing_dc_values_fail(self):
         self.write_startup(5e-6, 1e-6, dc=False)
