@@ -1,19 +1,20 @@
 * PEAKING-TIME CALIBRATION
-* Binary search for the first code that peaks at or after 100 ns, then keep it or the code
-* below, whichever is nearer. Each trial injects 4 fC at 1 us through the injector and reads
+* Binary search for the first code that peaks at or after 105 ns, then keep it or the code
+* below, whichever is nearer. The aim sits 5 ns above the nominal 100 ns, because a longer
+* peaking time collects more of the charge that the CSA delivers late with the 10 pF detector. Each trial injects 4 fC at 1 us through the injector and reads
 * the pulse on tout with the test buffer on and its 10 pF probe attached, as a tester does
 * with the detector connected. A deck that sets cal_on_out reads out itself instead. Every
 * vector is made before the first run, so that it lives in the constant plot and outlasts
 * 'destroy all'.
-* Through the buffer the target is 100 ns plus the buffer's own delay at tt (tbuf bench),
+* Through the buffer the target is 105 ns plus the buffer's own delay at tt (tbuf bench),
 * so that both probes pick the same code.
 set cal_node = tout
 alterparam ten_on = 1
-let cal_target = 101.2n
+let cal_target = 106.2n
 if $?cal_on_out
   set cal_node = out
   alterparam ten_on = 0
-  let cal_target = 100n
+  let cal_target = 105n
 end
 let cal_low = 0
 let cal_high = 15

@@ -53,8 +53,9 @@ layout/core.tcl draws.
 The sequencer has its own pins (clk at 40 MHz, rst_n, start, long, busy, done, flag, and
 inj_sel and hit to the channel); doc/selftest.rst lists them.
 
-A tester calibrates the peaking code through tout with ten high, aiming at 100 ns plus the
-buffer's delay at tt (1.2 ns), and the chip is then run with ten low.
+A tester calibrates the peaking code through tout with ten high, aiming at 105 ns plus the
+buffer's delay at tt (1.2 ns), and the chip is then run with ten low. The aim sits 5 ns above
+the nominal peaking time, which holds collection at ss_hot above 97% under mismatch.
 
 ## Results
 
