@@ -365,3 +365,46 @@ Shared injection line into every input
   through its own switch and both line switches are off. A 10 mV step on tp_hi now moves out
   by 1.3e-8 fC at tt (injection_line), against 0.99 fC with inj_en high. Entering test mode
   moves the plate by tp_hi, so the self-test raises inj_en 10 us before its burst.
+
+Feedback decay of 0.83 us at fs_hot
+  The decay with 1 nA of leakage was 5.4 us at tt but 0.83 us at fs_hot and 1.79 us at
+  ff_hot (extracted core). Cause: at 70 C the kit's fs and ff pfet_01v8_lvt have the lowest
+  threshold of the corners, and a Mf-sized device carries about 27 nA at zero Vsg. The
+  diode replica then sat at 3.4 mV of Vsg and could not turn Mf down; no diode at a fixed
+  current reaches a gate above its own source. Fix: a conductance replica. Mr's drain is
+  held below vref by a fixed Vsd while it carries a fixed Ir, and a two-stage amplifier
+  (xschem/fbias.sch) drives Mr's gate, so the gate follows Mf's threshold to wherever the
+  corner puts it, above vref at fs_hot. The decay now spans 4.0 to 7.3 us over the five
+  corners and the four crossings (decay_corners).
+
+Replica amplifier that could not reach the hot corners' gate voltage
+  The first plan drove Mr's gate from a five-transistor OTA with a PMOS pair. Its output
+  cannot rise above the pair's tail node, which at fs_hot sits only a few tens of mV above
+  the inputs, while vgf must reach about 0.13 V above vref there. A hand run of the plan
+  stopped at 0.518 V with a decay of 0.25 us. Fix: a second stage, an nfet_01v8_lvt common
+  source with a PMOS current-source load, which reaches from below 0.1 V to well above vref.
+
+Replica loop too slow for the ready row
+  With Mr at 50 mV of Vsd and a 10 pF Miller capacitor, the loop crossed over near 2.5 kHz
+  and its output slewed at about 0.2 V/ms. After boot vgr first fell by 0.2 V, because the
+  bias block's feedback boost still multiplied ib_fb by a hundred during boot and the
+  amplifier left boot saturated, then climbed back over about 1 ms. Mf conducted far too
+  much meanwhile, and with the 0.2 mV between in and vg1 the copies moved out by several mV:
+  ready was 310 us at fs_hot and 122 us at ss_hot, and the operating point at ss_cold came
+  from a dead bias. Fix: the boost goes, boot ties vgr to vref and x to the mirror's gate so
+  that the amplifier leaves boot balanced, and Mr runs at about 22 mV of Vsd, where its gain
+  from gate to drain is near 1, so a 2 pF Miller capacitor still leaves 70 degrees and vgr
+  slews at about 2 V/ms. ready is now 14 to 43 us and vgr settles within 350 us
+  (fbias_settle).
+
+Collection under mismatch at ss_hot
+  Ten fixed-seed samples at ss_hot gave 96.79 to 97.50% against 97%, with the nominal at
+  97.05%. The spread comes from mismatch in the CSA and shaper, not from the calibration's
+  code, since nine of the ten samples chose code 4. Three attempts, each 10 samples at ss_hot
+  with the extracted core (signoff sim signoff/tilpz.toml collection --corner ss_hot):
+  (1) the feedback bias above, unchanged CSA: 96.85 to 97.46%, sample 3 under;
+  (2) the CSA at 425 uA (17 units in the vbp mirror, 1.375 mW at tt): 96.99 to 97.65%,
+  sample 3 still under, and too little power left for the other fixes, so it was undone;
+  (3) the calibration aims at 105 ns in place of 100 ns, which puts the slow corners on the
+  next code where the CSA's late charge is collected: 97.14 to 97.70%, met. Peaking after
+  calibration is then 102.5 ns at tt and 106.8 ns at ff_cold, where the code is 14.
