@@ -22,7 +22,7 @@ CORNERS = {
     "tt_passives_low": ("tt", 1.8, 27, "low"),
 }
 
-CELLS = ["core", "shaper", "disc", "tbuf", "bias", "inj"]
+CELLS = ["core", "shaper", "disc", "tbuf", "bias", "inj", "fbias"]
 
 
 def header(corner):

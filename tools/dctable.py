@@ -15,6 +15,8 @@ import corners  # noqa: E402
 NETS = [
     ("vref", "xdut.vref"),
     ("vgf", "xdut.xcore.vgf"),
+    ("vdr", "xdut.vdr"),
+    ("vrx", "xdut.xp.xfbias.vrx"),
     ("csa_out", "xdut.csa_out"),
     ("vg1", "xdut.vg1"),
     ("a1out", "xdut.xp.xshaper.a1out"),
@@ -40,6 +42,8 @@ TAILS = [
     ("A2 pair, vg2 side", "m.xdut.xp.xshaper.xm22.msky130_fd_pr__pfet_01v8_lvt"),
     ("A2 pair, vref side", "m.xdut.xp.xshaper.xm23.msky130_fd_pr__pfet_01v8_lvt"),
     ("comparator pair, thr side", "m.xdut.xp.xdisc.xm5.msky130_fd_pr__pfet_01v8_lvt"),
+    ("feedback bias tail", "m.xdut.xp.xfbias.xm9.msky130_fd_pr__pfet_01v8"),
+    ("feedback bias pair, vdr side", "m.xdut.xp.xfbias.xm12.msky130_fd_pr__pfet_01v8_lvt"),
 ]
 
 BUDGET = {"vgf": 0.1, "tail": 0.1, "a1out_min": 0.15, "out_margin": 0.2}
