@@ -186,11 +186,7 @@ def shaper_loop(run):
 
 
 def startup(run):
-    values = measure.read_values(os.path.join(run, "startup_values.txt"))
-    if "ramp_end" not in values:
-        raise MeasureError("startup_values.txt holds no ramp_end")
-    ramp_end = values["ramp_end"]
-    table = measure.read_table(os.path.join(run, "startup.txt"))
+    table, ramp_end = ramp_table(run, "startup")
     time = column(table, "time")
     delay, final = measure.settle_time(time, column(table, "bias_current"), ramp_end, 100e-6)
     emit("bias_ua", final * 1e6)
@@ -198,13 +194,29 @@ def startup(run):
         print("no figure: the bias settled at %.3g uA, below a third of %.3g uA" % (final * 1e6, STARTUP_TYPICAL_A * 1e6))
         return
     emit("time_us", delay * 1e6)
+    ready(run, table, ramp_end)
 
+
+def startup_slow(run):
+    table, ramp_end = ramp_table(run, "startup_slow")
+    ready(run, table, ramp_end)
+
+
+def ramp_table(run, name):
+    values = measure.read_values(os.path.join(run, name + "_values.txt"))
+    if "ramp_end" not in values:
+        raise MeasureError("%s_values.txt holds no ramp_end" % name)
+    return measure.read_table(os.path.join(run, name + ".txt")), values["ramp_end"]
+
+
+def ready(run, table, ramp_end):
     dc = measure.read_values(os.path.join(run, "ready_values.txt"))
     for name in ("input_dc", "out_dc"):
         if name not in dc:
             raise MeasureError("ready_values.txt holds no %s" % name)
     if dc["input_dc"] <= 0:
         raise MeasureError("the operating point gives no CSA input current")
+    time = column(table, "time")
     input_entry = measure.band_entry(
         time, column(table, "input_current"), dc["input_dc"], READY_CURRENT_SHARE * dc["input_dc"], ramp_end)
     out_entry = measure.band_entry(time, column(table, "output"), dc["out_dc"], READY_OUT_V, ramp_end)
@@ -280,6 +292,7 @@ BENCHES = {
     "csa_loop": csa_loop,
     "shaper_loop": shaper_loop,
     "startup": startup,
+    "startup_slow": startup_slow,
     "channel_temp": channel_temp,
     "decay": decay,
     "replica_loop": replica_loop,

@@ -2,7 +2,7 @@ tilpz bias start-up and channel ready after a 10 us supply ramp
 .include ../spice/tilpz.spice
 .param cdet=10p ileak=1n ith=1u qcal=0 qhit=0 thit=3u
 .param b0=0 b1=0 b2=0 b3=0
-vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vdd vdd 0 {vdd}
 
 * CHANNEL
 * As in the other benches, but with the core and the blocks around it placed here, so that the
@@ -19,13 +19,16 @@ idet det 0 0
 set num_threads=1
 
 * DC VALUES
-* The operating point takes the dc value of vdd, and the transient starts from zero.
 op
 let input_dc = i(vcore)
 let out_dc = v(out)
 print input_dc out_dc > ready_values.txt
 
 * RAMP
+* vdd becomes the ramp only after the operating point. Where Newton fails, ngspice's fallback
+* for the operating point is a transient, which would otherwise start from the ramp's zero.
+let supply = @vdd[dc]
+alter @vdd[pwl] = [ 0 0 10u $&supply ]
 * R1's own current is the core current of the bias, at this corner's resistance.
 save @r.xp.xbias.xr1.rbody[i] i(vcore) v(out)
 tran 20n 100u 0 50n uic

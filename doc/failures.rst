@@ -341,3 +341,23 @@ Nested Icarus file list not found
   (tests/rtl/src/model/model.f)" and the logic bench gave no figure. Cause: Icarus reads a
   nested command file relative to the file that names it, while source lines stay relative
   to the working folder. Fix: channel.f names ../../src/model/model.f.
+
+Channel late after a slow supply ramp
+  With a 1 ms ramp the channel was ready 46 us after the ramp at tt, 99 us at ss_hot, 150 us
+  at ss_cold and 101 us at fs_hot. Cause: boot ended about 15 us after the bias core started,
+  while vdd was still low (1.43 V at ss_cold). At ss_cold the CSA could not yet leave its
+  rail, the boost ended with vgf still high, and the CSA stayed latched until 1067 us. At
+  every corner the filters, released during the ramp, lagged the rising supply (vref_f by
+  33 mV at tt), and relaxed only after it. Fix: the bias holds the boot timer's capacitor
+  empty until vdd is in range (1.48 V at ss_cold), so that the boost runs once the CSA can
+  settle, and a ramp detector keeps boot high while vdd rises faster than about 0.8 mV/us.
+  A latch on boot_b stops the detector from raising boot again after a supply step. After a
+  1 ms ramp the channel is ready within 9 us at every locked corner.
+
+Operating point of the startup benches
+  With the supply detectors in the bias, Newton, gmin stepping and source stepping all
+  failed at ss_cold in the startup bench, whose supply was a ramp from 0 V (and at tt and
+  ff_cold with earlier versions of the detectors). ngspice's fallback transient took the
+  ramp's value at time zero and returned a channel with no supply. Fix: the startup benches
+  hold vdd at its dc value for the operating point and turn it into the ramp with alter
+  before the transient.

@@ -422,10 +422,11 @@ C {devices/lab_pin.sym} 6560 -150 2 0 {name=l272 lab=vcasn}
 C {devices/lab_pin.sym} 6560 -180 2 0 {name=l273 lab=vdd}
 T {LVT PMOS half, conducts for vcasn at 1.62 V} 6585 -185 0 0 0.2 0.2 {}
 T {BOOT TIMER} 6920 -920 0 0 0.3 0.3 {}
-T {The core charges C1 from the divider diode.
-boot stays high until C1 crosses the upper
-threshold of the trigger, and C1 then stays
-at vdd, so the filters are released for good.} 6920 -890 0 0 0.2 0.2 {}
+T {Once the supply is in range, the core charges
+C1 from the divider diode. boot stays high until
+C1 crosses the upper threshold of the trigger and
+the supply has stopped rising. C1 then stays at
+vdd, so the filters are released for good.} 6920 -890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6960 -780 0 0 {name=MT1 W=2 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6980 -810 2 0 {name=l274 lab=vdd}
 C {devices/lab_pin.sym} 6940 -780 0 0 {name=l275 lab=fbd}
@@ -439,7 +440,7 @@ T {1.3 pF: 15 us after the core starts at tt} 7005 -665 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6960 -540 0 0 {name=MH1 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6980 -570 2 0 {name=l280 lab=hn}
 C {devices/lab_pin.sym} 6940 -540 0 0 {name=l281 lab=tcap}
-C {devices/lab_pin.sym} 6980 -510 2 0 {name=l282 lab=vss}
+C {devices/lab_pin.sym} 6980 -510 2 0 {name=l282 lab=hx}
 C {devices/lab_pin.sym} 6980 -540 2 0 {name=l283 lab=vss}
 T {trigger, L 2 limits the crossing current} 7005 -545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6960 -420 0 0 {name=MH2 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -496,3 +497,122 @@ C {devices/lab_pin.sym} 7360 -180 0 0 {name=l317 lab=boot_b}
 C {devices/lab_pin.sym} 7400 -150 2 0 {name=l318 lab=boot}
 C {devices/lab_pin.sym} 7400 -180 2 0 {name=l319 lab=vdd}
 T {boot driver} 7425 -185 0 0 0.2 0.2 {}
+T {SUPPLY LEVEL} 7760 -920 0 0 0.3 0.3 {}
+T {low is high, and holds C1 empty, until the
+diode pair carries half of ML4's current. That is
+near 1.48 V at ss_cold, where the CSA can leave its
+rail, and lower at the faster corners, so the boost
+runs once the supply is in range.} 7760 -890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 7800 -780 0 0 {name=ML1 W=0.5 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 7820 -810 2 0 {name=l320 lab=vdd}
+C {devices/lab_pin.sym} 7780 -780 0 0 {name=l321 lab=lvl}
+C {devices/lab_pin.sym} 7820 -750 2 0 {name=l322 lab=lvl}
+C {devices/lab_pin.sym} 7820 -780 2 0 {name=l323 lab=vdd}
+T {LVT diode, L 20: under 0.4 uA at 1.98 V} 7845 -785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7800 -660 0 0 {name=ML2 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7820 -690 2 0 {name=l324 lab=lvl}
+C {devices/lab_pin.sym} 7780 -660 0 0 {name=l325 lab=lvl}
+C {devices/lab_pin.sym} 7820 -630 2 0 {name=l326 lab=vss}
+C {devices/lab_pin.sym} 7820 -660 2 0 {name=l327 lab=vss}
+T {diode, one unit} 7845 -665 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7800 -540 0 0 {name=ML3 W=1 L=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7820 -570 2 0 {name=l328 lab=low}
+C {devices/lab_pin.sym} 7780 -540 0 0 {name=l329 lab=lvl}
+C {devices/lab_pin.sym} 7820 -510 2 0 {name=l330 lab=vss}
+C {devices/lab_pin.sym} 7820 -540 2 0 {name=l331 lab=vss}
+T {mirror, 2 units} 7845 -545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7800 -420 0 0 {name=ML4 W=0.5 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7820 -450 2 0 {name=l332 lab=vdd}
+C {devices/lab_pin.sym} 7780 -420 0 0 {name=l333 lab=fbd}
+C {devices/lab_pin.sym} 7820 -390 2 0 {name=l334 lab=low}
+C {devices/lab_pin.sym} 7820 -420 2 0 {name=l335 lab=vdd}
+T {reference, about 50 nA} 7845 -425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7800 -300 0 0 {name=ML5 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7820 -330 2 0 {name=l336 lab=tcap}
+C {devices/lab_pin.sym} 7780 -300 0 0 {name=l337 lab=low}
+C {devices/lab_pin.sym} 7820 -270 2 0 {name=l338 lab=vss}
+C {devices/lab_pin.sym} 7820 -300 2 0 {name=l339 lab=vss}
+T {holds C1 empty while low is high} 7845 -305 0 0 0.2 0.2 {}
+T {RAMP DETECTOR} 8180 -920 0 0 0.3 0.3 {}
+T {MS1 passes Cs dvdd/dt into the diode MS2 on top of
+MS4's 50 nA. MS3 takes 12/13 of it against as much,
+so rampn is low while vdd rises faster than about
+0.8 mV/us. In weak inversion MS2 settles in about
+4 us, so rampn returns a few us after the supply
+stops rising.
+Until the core runs, MS7 is off and MS1 lifts sd
+with vdd, so sd settles from above and rampn stays
+low. Ramps slower than about 2 ms are not seen.} 8180 -890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8220 -780 0 0 {name=MS1 W=30 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8240 -810 2 0 {name=l340 lab=sd}
+C {devices/lab_pin.sym} 8200 -780 0 0 {name=l341 lab=vdd}
+C {devices/lab_pin.sym} 8240 -750 2 0 {name=l342 lab=sd}
+C {devices/lab_pin.sym} 8240 -780 2 0 {name=l343 lab=vss}
+T {gate cap from vdd, 5.1 pF} 8265 -785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8220 -660 0 0 {name=MS2 W=13 L=2 nf=13 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8240 -690 2 0 {name=l344 lab=sdc}
+C {devices/lab_pin.sym} 8200 -660 0 0 {name=l345 lab=sd}
+C {devices/lab_pin.sym} 8240 -630 2 0 {name=l346 lab=vss}
+C {devices/lab_pin.sym} 8240 -660 2 0 {name=l347 lab=vss}
+T {diode, 13 units, weak inversion} 8265 -665 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8220 -540 0 0 {name=MS7 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8240 -570 2 0 {name=l348 lab=sd}
+C {devices/lab_pin.sym} 8200 -540 0 0 {name=l349 lab=vcasn_src}
+C {devices/lab_pin.sym} 8240 -510 2 0 {name=l350 lab=sdc}
+C {devices/lab_pin.sym} 8240 -540 2 0 {name=l351 lab=vss}
+T {cascode of the diode, off until the core runs} 8265 -545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8220 -420 0 0 {name=MS3 W=12 L=2 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8240 -450 2 0 {name=l352 lab=rc}
+C {devices/lab_pin.sym} 8200 -420 0 0 {name=l353 lab=sd}
+C {devices/lab_pin.sym} 8240 -390 2 0 {name=l354 lab=vss}
+C {devices/lab_pin.sym} 8240 -420 2 0 {name=l355 lab=vss}
+T {mirror, 12 units: 8% threshold} 8265 -425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8220 -300 0 0 {name=MS6 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8240 -330 2 0 {name=l356 lab=rampn}
+C {devices/lab_pin.sym} 8200 -300 0 0 {name=l357 lab=vcasn_src}
+C {devices/lab_pin.sym} 8240 -270 2 0 {name=l358 lab=rc}
+C {devices/lab_pin.sym} 8240 -300 2 0 {name=l359 lab=vss}
+T {as MS7, so that MS3 sits at MS2's drain voltage} 8265 -305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8220 -180 0 0 {name=MS4 W=0.5 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8240 -210 2 0 {name=l360 lab=vdd}
+C {devices/lab_pin.sym} 8200 -180 0 0 {name=l361 lab=fbd}
+C {devices/lab_pin.sym} 8240 -150 2 0 {name=l362 lab=sd}
+C {devices/lab_pin.sym} 8240 -180 2 0 {name=l363 lab=vdd}
+T {bias of sd, 50 nA} 8265 -185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8640 -780 0 0 {name=MS5 W=0.5 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8660 -810 2 0 {name=l364 lab=vdd}
+C {devices/lab_pin.sym} 8620 -780 0 0 {name=l365 lab=fbd}
+C {devices/lab_pin.sym} 8660 -750 2 0 {name=l366 lab=rampn}
+C {devices/lab_pin.sym} 8660 -780 2 0 {name=l367 lab=vdd}
+T {as MS4} 8685 -785 0 0 0.2 0.2 {}
+T {BOOT HOLD} 9020 -920 0 0 0.3 0.3 {}
+T {While rampn is low the trigger cannot fall, so boot
+stays high and the filters stay bypassed until the
+supply has stopped rising. Once boot has fallen,
+boot_b keeps the trigger's pull-down closed and its
+pull-up open, so a later supply step cannot raise
+boot again.} 9020 -890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9060 -780 0 0 {name=ME1 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 9080 -810 2 0 {name=l368 lab=hx}
+C {devices/lab_pin.sym} 9040 -780 0 0 {name=l369 lab=rampn}
+C {devices/lab_pin.sym} 9080 -750 2 0 {name=l370 lab=vss}
+C {devices/lab_pin.sym} 9080 -780 2 0 {name=l371 lab=vss}
+T {trigger pull-down, off while rampn is low} 9105 -785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9060 -660 0 0 {name=ME2 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 9080 -690 2 0 {name=l372 lab=hx}
+C {devices/lab_pin.sym} 9040 -660 0 0 {name=l373 lab=boot_b}
+C {devices/lab_pin.sym} 9080 -630 2 0 {name=l374 lab=vss}
+C {devices/lab_pin.sym} 9080 -660 2 0 {name=l375 lab=vss}
+T {closed once boot has fallen} 9105 -665 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 9060 -540 0 0 {name=ME3 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 9080 -570 2 0 {name=l376 lab=vdd}
+C {devices/lab_pin.sym} 9040 -540 0 0 {name=l377 lab=rampn}
+C {devices/lab_pin.sym} 9080 -510 2 0 {name=l378 lab=hq}
+C {devices/lab_pin.sym} 9080 -540 2 0 {name=l379 lab=vdd}
+T {holds trig high while rampn is low} 9105 -545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 9060 -420 0 0 {name=ME4 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 9080 -450 2 0 {name=l380 lab=hq}
+C {devices/lab_pin.sym} 9040 -420 0 0 {name=l381 lab=boot_b}
+C {devices/lab_pin.sym} 9080 -390 2 0 {name=l382 lab=trig}
+C {devices/lab_pin.sym} 9080 -420 2 0 {name=l383 lab=vdd}
+T {only while boot is high} 9105 -425 0 0 0.2 0.2 {}
