@@ -408,3 +408,25 @@ Collection under mismatch at ss_hot
   (3) the calibration aims at 105 ns in place of 100 ns, which puts the slow corners on the
   next code where the CSA's late charge is collected: 97.14 to 97.70%, met. Peaking after
   calibration is then 102.5 ns at tt and 106.8 ns at ff_cold, where the code is 14.
+
+Channel late after a slow supply ramp
+  With a 1 ms ramp the channel was ready 46 us after the ramp at tt, 99 us at ss_hot, 150 us
+  at ss_cold and 101 us at fs_hot. Cause: boot ended about 15 us after the bias core started,
+  while vdd was still low (1.43 V at ss_cold). At ss_cold the CSA could not yet leave its
+  rail, the boost ended with vgf still high, and the CSA stayed latched until 1067 us. At
+  every corner the filters, released during the ramp, lagged the rising supply (vref_f by
+  33 mV at tt), and relaxed only after it. Fix: the bias holds the boot timer's capacitor
+  empty until vdd is in range (1.48 V at ss_cold), so that boot runs once the CSA can
+  settle, and a ramp detector keeps boot high while vdd rises faster than about 0.8 mV/us.
+  A latch on boot_b stops the detector from raising boot again after a supply step. The
+  feedback boost has since gone with the conductance replica, whose boot holds vgr at vref.
+  After a 1 ms ramp the channel is ready within 9 us at every locked corner
+  (ready_slow_ramp, 5.1 to 8.4 us with the feedback bias).
+
+Operating point of the startup benches
+  With the supply detectors in the bias, Newton, gmin stepping and source stepping all
+  failed at ss_cold in the startup bench, whose supply was a ramp from 0 V (and at tt and
+  ff_cold with earlier versions of the detectors). ngspice's fallback transient took the
+  ramp's value at time zero and returned a channel with no supply. Fix: the startup benches
+  hold vdd at its dc value for the operating point and turn it into the ramp with alter
+  before the transient.

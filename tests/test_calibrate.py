@@ -37,29 +37,29 @@ def calibrate(base, on_out=False):
 class Calibration(unittest.TestCase):
     def test_nominal_shaper(self):
         # s(12) = 0.986 peaks 98.6 ns after the step's centre, code 13 105.3 ns. The test pin adds
-        # the buffer's 1.2 ns, which the target allows for.
+        # the buffer's 1.2 ns, which the 106.2 ns target allows for: 106.5 ns is nearer than 99.8.
         code, tp = calibrate("100n")
-        self.assertEqual(code, 12)
-        self.assertAlmostEqual(tp, 99.8, delta=0.5)
+        self.assertEqual(code, 13)
+        self.assertAlmostEqual(tp, 106.5, delta=0.5)
 
     def test_first_code_past_target_kept(self):
-        # s(12) of 101 ns gives 99.6 ns, 100.8 ns on the test pin, nearer than code 11 at 93.3 ns.
+        # s(13) of 101 ns gives 106.4 ns, 107.6 ns on the test pin, nearer than code 12 at 100.8.
         code, tp = calibrate("101n")
-        self.assertEqual(code, 12)
-        self.assertAlmostEqual(tp, 100.8, delta=0.5)
+        self.assertEqual(code, 13)
+        self.assertAlmostEqual(tp, 107.6, delta=0.5)
 
     def test_slow_shaper(self):
-        # s(9) = 0.811 of 120 ns gives 97.3 ns, 98.5 ns on the test pin, nearer than code 10 at
-        # 103.8 ns.
+        # s(10) = 0.865 of 120 ns gives 103.8 ns, 105.0 ns on the test pin, nearer than code 11
+        # at 112.1 ns: the code below the first past the target is kept.
         code, tp = calibrate("120n")
-        self.assertEqual(code, 9)
-        self.assertAlmostEqual(tp, 98.5, delta=0.5)
+        self.assertEqual(code, 10)
+        self.assertAlmostEqual(tp, 105.0, delta=0.5)
 
     def test_calibration_on_out(self):
         # The case's tout follows out only while ten is raised, which cal_on_out skips.
         code, tp = calibrate("120n", on_out=True)
-        self.assertEqual(code, 9)
-        self.assertAlmostEqual(tp, 97.3, delta=0.5)
+        self.assertEqual(code, 10)
+        self.assertAlmostEqual(tp, 103.8, delta=0.5)
 
     def test_end_of_range(self):
         # Even code 15 peaks early on a fast shaper; the search must stop there.
