@@ -219,3 +219,151 @@ yet" and why.
      - Minor
      - nf = 6 on Mf, the copies and the dummies, nf = 12 on Mr; five dummy units.
      - The drawn core (layout/core.tcl) and its LVS; core_pz_undershoot and core_gain.
+
+Review of the margins beside the locked rows
+--------------------------------------------
+
+After the channel was signed off (bd0e378), a review ran the cases that a tape-out review runs
+next to the locked rows, on the extracted core as the channel benches simulate it. Each case
+below now has a row of the project's own or a recorded run. Figures are from ``signoff sim``
+on the extracted core (2026-12-23) unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - Decay with 1 nA of 0.85 us at fs_hot and 1.79 us at ff_hot: the fs and ff
+       pfet_01v8_lvt at 70 C carry about 27 nA at zero Vsg, so the diode replica sat at 3.4 mV
+       and Mf's resistance was its own leakage.
+     - Serious
+     - Conductance replica: Mr held at about 22 mV of Vsd with a fixed Ir by a two-stage
+       amplifier (fbias), which drives Mr's gate wherever the corner needs it. 4.0 to 7.3 us
+       over the locked corners and the crossings.
+     - decay (tt) and decay_corners (core); fbias_stability (core); fbias_settle; the DC
+       table's vgf, vdr and vrx lines.
+   * - 30
+     - Collection under mismatch: 10 samples at ss_hot gave 96.79 to 97.50%.
+     - Serious
+     - The calibration aims at 105 ns: 97.14 to 97.70% (three attempts in doc/failures.rst).
+     - collection_mismatch (10 samples, ss_hot); a recorded 10-sample run at sf_cold
+       gave 96.86 to 97.66%, one sample under 97% (signoff/pending).
+   * - 31
+     - Undershoot under mismatch at fs_hot was never run: 12 samples reached 0.34%.
+     - Minor
+     - The undershoot mismatch row runs 30 samples at fs_hot too; at most 0.088%.
+     - undershoot_mismatch at tt and fs_hot.
+   * - 32
+     - A 20 mV supply step moved out by -314 mV at tt, and a -20 mV step fired a hit.
+     - Serious
+     - The shaper's vref filter is referred to vss (res_high_po and MIM to vss).
+     - supply_step and supply_step_hits at every corner.
+   * - 33
+     - A 200 fC overload left out 76 mV (17.5% of a 20 fC peak) below its baseline at
+       ss_cold, as A1 came off its rail.
+     - Serious
+     - A clamp from A1's first stage to its output keeps A1 out of deep saturation.
+     - overload and overload_recovery at every corner.
+   * - 34
+     - After a 1 ms supply ramp the channel was ready 150 us late at ss_cold: boot ended at
+       1.43 V and the CSA stayed latched.
+     - Serious
+     - Boot waits for the supply to be in range and for the ramp to end.
+     - ready_slow_ramp at every corner (5.1 to 8.4 us).
+   * - 35
+     - The injection capacitor's plate always sat on the shared tp_hi or tp_lo line: 1 mV of
+       noise there put about 620 e into every channel.
+     - Serious
+     - Test mode pin inj_en; in use the plate sits on the channel's own vss.
+     - injection_line at every corner; the planted fault fault_injection_line; selftest.
+   * - 36
+     - fbres's schematic named vdd as the n-well guard of the drawn row; no such guard is
+       drawn.
+     - Minor
+     - The note now says what is drawn: the row's n-well on out with its own out tap.
+     - Reading of xschem/fbres.sch against layout/core.tcl.
+   * - 37
+     - Mr sits 76 um from the Mf row's centroid.
+     - Minor
+     - Not moved: Mr needs its own n-well at vref, and the place beside the row's centre is
+       held by the isolation string and C1. Left for the core's redraw at a 100 um pitch.
+     - signoff/pending (core_mr_placement).
+   * - 38
+     - The channel benches simulated a merged extraction that gave 8.54 us of decay at
+       ss_cold against 7.69 us on Magic's own.
+     - Minor
+     - Fingers merge only with the same width and junction geometry, into m copies of one
+       finger; the two agree within 1.5% on the decay and the core's rows at every corner.
+     - tests/test_merge_fingers.py; a recorded comparison (doc/failures.rst).
+   * - 39
+     - A row could pass on an operating point from ngspice's transient fallback without
+       saying so.
+     - Minor
+     - Every post-processed bench and the model bench print optran_ops.
+     - The figure optran_ops in each run's log.
+
+Review of the feedback bias plan
+--------------------------------
+
+Before the conductance replica was built, one reviewer who had no part in the plan read it
+against the specification and worked its cases by hand and with short ngspice runs of a
+simplified loop. The findings and what became of each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 54
+
+   * - #
+     - Finding
+     - Severity
+     - Outcome
+   * - R1
+     - A five-transistor OTA with a PMOS pair cannot drive Mr's gate above its tail node, so
+       the loop stops at 0.52 V at fs_hot (decay 0.25 us).
+     - Serious
+     - Two-stage amplifier with an nfet_01v8_lvt common-source output. vgf reaches 0.616 V at
+       fs_hot and 0.089 V at sf_cold (DC table).
+   * - R2
+     - At 10 mV of Vsd the amplifier's offset moves the decay by about 7% per mV.
+     - Serious
+     - Vsd of about 22 mV (2.5% per mV), a compromise with the loop speed of R3. A 10-sample
+       run at ss_hot still spreads the decay with a sigma of 0.95 us (5.97 to 9.11 us),
+       recorded in signoff/pending.
+   * - R3
+     - The loop settles over 0.2 to 1.5 ms after boot.
+     - Serious
+     - Boot holds vgr at vref and balances the amplifier; at 22 mV the Mr stage's gain is
+       near 1, so a 2 pF Miller capacitor gives a 3 to 7 kHz crossover and 2 V/ms of slew.
+       vgr settles within 350 us, and ready stays within 50 us (fbias_settle, ready).
+   * - R4
+     - Stability at 50 mV of Vsd would fall to 16 to 38 degrees with the plan's
+       compensation.
+     - Minor
+     - 68 to 77 degrees at the locked corners and crossings (fbias_stability).
+   * - R5
+     - 1.23 nA per unit puts the decay low in the 4 to 6 us window.
+     - Minor
+     - Ir set for 5.5 us at tt on the extracted core.
+   * - R6
+     - Resizing Mf to W 140 um, L 1.4 um adds drain capacitance and needs a redrawn row.
+     - Minor
+     - Mf is not resized. vgf at sf_cold stays at 0.089 V against the 0.1 V budget, listed
+       in signoff/pending.
+   * - R7
+     - Mr cannot sit at the row centre in out's n-well, and vdr should stay short.
+     - Minor
+     - Mr stays in its own well at the row's end; vdr and vgr leave the core as pins with an
+       estimated 50 fF each.
+   * - R8
+     - The decay bench injects 1 fC, not 4 fC, and decay_corners did not exist yet.
+     - Minor
+     - The bench keeps 1 fC; decay_corners added to the core's configuration.
+   * - R9
+     - The ENC gain at fs_hot is smaller than planned, about 645 e.
+     - Minor
+     - 629 e at fs_hot (noise bench).
