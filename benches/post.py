@@ -16,6 +16,7 @@ STARTUP_TYPICAL_A = 5.2e-6  # core current of the bias at tt, 1.8 V, 27 C
 READY_CURRENT_SHARE = 0.01  # CSA input current, of its DC value
 READY_OUT_V = 2e-3  # out, from its DC value
 LOAD_HZ = 10e6  # well below the probe source's pole, far above any leakage corner
+RECOVERY_BAND_V = 10e-3  # out, from its baseline before the overload
 
 
 def emit(name, value):
@@ -269,6 +270,74 @@ def tbuf(run):
     emit("channel_on_extra_ua", (supply["channel_on_a"] - supply["channel_off_a"]) * 1e6)
 
 
+def supply_step(run):
+    table = measure.read_table(os.path.join(run, "supply_step.txt"))
+    time, out = column(table, "time"), column(table, "v(out)")
+    hit, supply = column(table, "v(hit)"), column(table, "v(vdd)")
+    hits = detector_hits(table)
+    if len(hits) != 1:
+        raise MeasureError("supply_step.txt: expected one detector hit, found %d" % len(hits))
+    t_hit, charge = hits[0]
+    _, _, height = measure.pulse_height(time, out, t_hit)
+    if height <= 0:
+        raise MeasureError("supply_step.txt: no pulse after the gain hit")
+    gain = height / charge
+
+    # Steps of vdd, each up to the next or to the end of the table
+    middle = 0.5 * (min(supply) + max(supply))
+    steps = sorted([(t, "up") for t in measure.edges(time, supply, middle, rising=True)]
+                   + [(t, "down") for t in measure.edges(time, supply, middle, rising=False)])
+    if sorted(name for _, name in steps) != ["down", "up"]:
+        raise MeasureError("supply_step.txt: expected one rising and one falling step of vdd, found %d steps" % len(steps))
+    if steps[0][0] < t_hit + 2e-6:
+        raise MeasureError("supply_step.txt: the first supply step comes before the gain hit has settled")
+    moves = {}
+    for index, (t_step, name) in enumerate(steps):
+        t_end = steps[index + 1][0] if index + 1 < len(steps) else time[-1]
+        base = measure.mean(time, out, t_step - 1e-6, t_step - 20e-9)
+        window = [value - base for t, value in zip(time, out) if t_step <= t <= t_end]
+        if len(window) < 2:
+            raise MeasureError("supply_step.txt: no samples after the %s step" % name)
+        moves[name] = max(window, key=abs)
+        emit("%s_mv" % name, moves[name] * 1e3)
+        emit("%s_fc" % name, abs(moves[name]) / gain)
+
+    # Comparator hits from 1 us after the gain hit; a hit still high then counts as one
+    level = 0.5 * max(supply)
+    t_quiet = t_hit + 1e-6
+    fired = len([t for t in measure.edges(time, hit, level, rising=True) if t > t_quiet])
+    stuck = [value for t, value in zip(time, hit) if t <= t_quiet][-1] > level
+    emit("gain_mv_fc", gain * 1e3)
+    emit("move_fc", max(abs(move) for move in moves.values()) / gain)
+    emit("hits", fired + (1 if stuck else 0))
+
+
+def overload(run):
+    table = measure.read_table(os.path.join(run, "overload.txt"))
+    time, out = column(table, "time"), column(table, "v(out)")
+    hits = detector_hits(table)
+    if len(hits) != 2:
+        raise MeasureError("overload.txt: expected two detector hits, found %d" % len(hits))
+    (t_first, q_first), (t_second, q_second) = sorted(hits)
+    if q_second < 5 * q_first:
+        raise MeasureError("overload.txt: the second hit (%.3g fC) is not the overload after a "
+                           "reference hit (%.3g fC)" % (q_second, q_first))
+    _, _, reference = measure.pulse_height(time, out, t_first)
+    if reference <= 0:
+        raise MeasureError("overload.txt: no pulse after the reference hit")
+    if time[-1] < t_second + 20e-6:
+        raise MeasureError("overload.txt: the table ends %.3g us after the overload" % ((time[-1] - t_second) * 1e6))
+    base = measure.mean(time, out, t_second - 1e-6, t_second - 20e-9)
+    lowest = min(value for t, value in zip(time, out) if t >= t_second)
+    dip = max(0.0, base - lowest)
+    emit("reference_fc", q_first)
+    emit("overload_fc", q_second)
+    emit("reference_peak_mv", reference * 1e3)
+    emit("dip_mv", dip * 1e3)
+    emit("dip_pct", dip / reference * 100.0)
+    emit("recovery_us", measure.band_entry(time, out, base, RECOVERY_BAND_V, t_second) * 1e6)
+
+
 BENCHES = {
     "undershoot": undershoot,
     "peaking": peaking,
@@ -285,6 +354,8 @@ BENCHES = {
     "replica_loop": replica_loop,
     "core_pz": core_pz,
     "tbuf": tbuf,
+    "supply_step": supply_step,
+    "overload": overload,
 }
 
 

@@ -341,3 +341,29 @@ Nested Icarus file list not found
   (tests/rtl/src/model/model.f)" and the logic bench gave no figure. Cause: Icarus reads a
   nested command file relative to the file that names it, while source lines stay relative
   to the working folder. Fix: channel.f names ../../src/model/model.f.
+
+Supply step through the vref filter
+  A step of 20 mV on vdd with the channel idle moved out by -314 mV at tt, and the step back
+  down fired a hit at a 1 fC threshold at tt and ss_cold. Cause: the capacitors of the
+  shaper's vref filter were PMOS gates with source, drain and well on vdd, so vref_f, and
+  with it vg1 and A2's reference, followed vdd and relaxed back over about 20 us. The
+  triode string of the filter also had its gates on vdd, and its gate capacitance carried
+  about 1.3 mV of a step into vref_f at ff_cold. Fix: the filter is ten res_high_po pieces of
+  250 kOhm and two MIM plates of 3.2 pF to vss (12 us at ff_cold), so nothing in it is tied
+  to vdd. The supply_step bench holds it. The shaper's own share is now about 0.1 fC, but the
+  bench still reads 0.22 to 0.41 fC. The rest comes from csa_out, which steps by about
+  0.5 mV because vbp and vcasp follow vdd by only 98 to 99%. In a hand run at the five
+  corners, with the CSA's vbp and vcasp pins driven to follow vdd exactly, the same steps
+  gave 0.09 to 0.18 fC, so the row stays missed until the bias holds them to vdd.
+
+Overload recovery of A1
+  After a 200 fC hit, out dipped 76 mV below its baseline at ss_cold (17.4% of a 20 fC peak)
+  and under 1.5 mV at the other corners. Cause: A1 and A2 both sit on a rail for about
+  0.3 us. A2's input pair then drags the shared vref_f down by up to 50 mV through the gate
+  capacitance of its reference device, and A1's first stage winds up to 1.35 V. At ss_cold,
+  A1 came off its rail before A2 did, settled on the dragged reference, and overshot by
+  155 mV when vref_f came back, after A2 had already left its rail. Fix: a clamp device
+  (nfet_01v8_lvt, W 10 um, L 0.15 um) from a1_first to a1out holds the first stage under
+  about 1 V and a1out above 0.24 V while A1 is on its rail. The overshoot is 5 to 16 mV and
+  vref_f moves by 13 to 20 mV. The overload bench gives at most 0.49% (fs_hot), all of it a
+  blip of 2 mV at the edge of the hit.
