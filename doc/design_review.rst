@@ -261,14 +261,18 @@ on the extracted core (2026-12-23) unless the row says otherwise.
    * - 32
      - A 20 mV supply step moved out by -314 mV at tt, and a -20 mV step fired a hit.
      - Serious
-     - The shaper's vref filter is referred to vss (res_high_po and MIM to vss).
-     - supply_step and supply_step_hits at every corner.
+     - The shaper's vref filter is referred to vss (res_high_po and MIM to vss). No hit fires
+       now, but out still moves by 0.22 to 0.41 fC against 0.25 fC, through csa_out, because
+       vbp and vcasp follow vdd by only 98 to 99%; not mended yet.
+     - supply_step_hits (met) and supply_step (missed, signoff/pending) at every corner.
    * - 33
      - A 200 fC overload left out 76 mV (17.5% of a 20 fC peak) below its baseline at
        ss_cold, as A1 came off its rail.
      - Serious
-     - A clamp from A1's first stage to its output keeps A1 out of deep saturation.
-     - overload and overload_recovery at every corner.
+     - A clamp from A1's first stage to its output keeps A1 out of deep saturation: the dip
+       is at most 0.36% (fs_hot). With the feedback bias, a positive tail keeps out outside
+       10 mV until 2.07 us at tt; not mended yet.
+     - overload (met) and overload_recovery (missed at tt, signoff/pending) at every corner.
    * - 34
      - After a 1 ms supply ramp the channel was ready 150 us late at ss_cold: boot ended at
        1.43 V and the CSA stayed latched.

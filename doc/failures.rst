@@ -456,3 +456,11 @@ Overload recovery of A1
   about 1 V and a1out above 0.24 V while A1 is on its rail. The overshoot is 5 to 16 mV and
   vref_f moves by 13 to 20 mV. The overload bench gives at most 0.49% (fs_hot), all of it a
   blip of 2 mV at the edge of the hit.
+
+Overload tail with the feedback bias
+  With the diode replica, out was back within 10 mV of its baseline 1.01 us after a 200 fC
+  hit at tt. With the conductance replica it takes 2.07 us: out carries a positive tail, 31
+  mV 1 us after the hit. The likely cause is that vgr is now the output of an amplifier
+  rather than a diode, so the hit's 0.4 V on csa_out moves Mf's gate through C1 and the
+  isolation string and the gate recovers slowly. This is not mended yet and stays in
+  signoff/pending.

@@ -7,7 +7,10 @@ Its main figure is the undershoot after a hit. The CSA discharges through a feed
 (Mf), and three copies of Mf, biased from the same replica and sitting in the same n-well,
 feed the shaper in parallel with three copies of the feedback capacitor. The shaper then sees
 exactly three times the detector current and no decay pole, so a hit leaves no undershoot and
-no rate-dependent baseline.
+no rate-dependent baseline. Their common gate comes from a conductance replica: the feedback
+bias (fbias) holds a replica Mr at about 22 mV of Vsd and a fixed current and drives its gate,
+so Mf's conductance, and with it the decay near 5 us, holds at every corner whatever the
+threshold of the PMOS there.
 
 ```
             Cf 0.5p                 3 Cf
@@ -15,7 +18,7 @@ no rate-dependent baseline.
          +--Mf----+               +--3 Mf--+     Csh || Rsh        C3 || R3
  in o----+--|>CSA-+--- csa_out ---+        +--vg1--|>A1--+--R2--vg2--|>A2--+--- out --|>disc--- hit
   |      |                                                                 |  vref + ith Rth --'
- Cinj    fbres (Mf, replica Mr) --- vgf ---> pz copies                     +--|>tbuf--- tout (ten)
+ Cinj    fbres (Mf, Mr) <-vgr- fbias; vgf -> pz copies                     +--|>tbuf--- tout (ten)
   |                                                       tp_code[3:0] trims Rsh, R2 and R3
  inj <--- tp_hi, tp_lo, inj_sel, inj_en       bias: beta multiplier with start-up and boot; vref: 1/20 CSA replica
 ```
@@ -133,9 +136,9 @@ around it; every figure above that a row of the specification judges on the extr
 At tt the CSA's input device gives 400 e, almost all of it channel thermal noise (a review of
 the first schematic put its flicker part near 20 e). The rest adds about 340 e in quadrature; the noise bench lists the
 largest: the CSA's PMOS load 143 e, A1's pair 104 and 83 e, the first segment of Rsh 104 e,
-A2's pair 79 and 76 e, and the source resistor of one of A1's mirror loads 69 e. At fs_hot Mf
-adds 154 e: there Mr runs near zero Vsg, Mf's decay falls to about 0.8 us (a decay-bench run
-on the schematic) and its shot noise grows with its current.
+A2's pair 79 and 76 e, and the source resistor of one of A1's mirror loads 69 e. Mf's own
+noise follows its conductance, which the feedback bias holds near 100 nS at every corner, so
+fs_hot no longer carries Mf's leakage (629 e there against 658 e with the diode replica).
 
 ## Building and checking
 
