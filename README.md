@@ -62,7 +62,7 @@ the nominal peaking time, which holds collection at ss_hot above 97% under misma
 
 ## Results
 
-All values come from `signoff run signoff/tilpz.toml` (run of 2026-12-23, ngspice 45,
+All values come from `signoff run signoff/tilpz.toml` (CI run of 2026-12-23 on a clean clone, ngspice 45,
 sky130A) with the extracted core and the other blocks as schematics, and from `signoff run
 signoff/core.toml` for the core's own rows. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V,
 70 C), ss_cold (1.62 V, -20 C), ff_cold (1.98 V, -20 C) and fs_hot (fast NMOS, slow PMOS,
@@ -71,13 +71,13 @@ that need the peaking code calibrate it first.
 
 | Row | Limit | tt | Worst, at | Met |
 |---|---|---|---|---|
-| undershoot | at most 1% | 0% | 0.014%, fs_hot | yes |
-| undershoot_stretch | at most 0.3% | 0% | 0.014%, fs_hot | yes (stretch) |
+| undershoot | at most 1% | 0% | 0.0036%, ff_cold | yes |
+| undershoot_stretch | at most 0.3% | 0% | 0.0036%, ff_cold | yes (stretch) |
 | threshold_spread | at most 0.5 fC sigma | 0.375 fC (30 samples at 1.62 V) | | yes |
-| collection | at least 97% | 97.68% | 97.06%, ss_hot | yes |
-| peaking | 80 to 120 ns | 97.5 ns | 97.5 ns, tt (all within 97.5 to 100.0) | yes |
-| enc | at most 700 e | 525 e | 658 e, fs_hot | yes |
-| enc_stretch | at most 500 e | 525 e | 658 e, fs_hot | no (stretch, ff_cold and ss_cold only) |
+| collection | at least 97% | | 97.15%, fs_hot | yes |
+| peaking | 80 to 120 ns | | 106.7 ns, ff_cold (all within 101.6 to 106.7) | yes |
+| enc | at most 700 e | | 615 e, fs_hot | yes |
+| enc_stretch | at most 500 e | | 615 e, fs_hot | no (stretch; 418 e at best) |
 | power | at most 1.4 mW, tt | 1.328 mW | | yes |
 | function_tt | 22.5 to 27.5 mV/fC, tt | 25.1 mV/fC | | yes |
 | function | 0 errors | 0 | 0 at every corner | yes |
@@ -85,15 +85,25 @@ that need the peaking code calibrate it first.
 | shaper_stability | at least 60 deg | 75.0 deg | 72.2 deg, ff_cold | yes |
 | startup | 0 to 20 us | 1.1 us | 9.9 us, ss_cold | yes |
 | pz_match_at_ith (own) | within 2 mV | -0.07 mV | -0.42 mV, fs_hot | yes |
-| ready (own) | at most 50 us | 16.8 us | 47.3 us, fs_hot | yes |
-| calibrated_code (own) | 1 to 14 | 8 | 3 at fs_hot, 13 at ff_cold | yes |
+| ready (own) | at most 50 us | | 31.7 us (16.1 us at ff_cold) | yes |
+| fbias_settle (own) | at most 1000 us | | 346 us, ss_cold | yes |
+| ready_slow_ramp (own) | at most 50 us after a 1 ms ramp | | 8.0 us (5.0 at ss_cold) | yes |
+| injection_line (own) | at most 0.05 fC | | 1.9e-8 fC, ss_cold | yes |
+| supply_step (own) | at most 0.25 fC | | 0.41 fC, ss_cold (0.22 to 0.41) | no, pending |
+| supply_step_hits (own) | 0 hits | 0 | 0 at every corner | yes |
+| overload (own) | at most 1% of a 20 fC peak | | 0.36%, fs_hot | yes |
+| overload_recovery (own) | at most 2 us | 2.07 us | 2.07 us, tt | no, pending |
+| collection_mismatch (own) | at least 97%, 10 samples at ss_hot | | 96.98%, sample 3 | no, pending |
+| calibrated_code (own) | 1 to 14 | | 4 at fs_hot, 14 at ff_cold | yes |
 | tbuf_calibration (own) | within 3 ns | 0 ns | 0 ns at every corner | yes |
-| undershoot_mismatch (own) | at most 1%, every one of 30 samples at tt | | 0.25%, sample 10 | yes |
+| undershoot_mismatch (own) | at most 1%, every one of 30 samples at tt and at fs_hot | | 0.092%, tt sample 26 | yes |
 | threshold_temperature (own) | 0 errors | 0 | 0 at every corner | yes |
 | tbuf_delay (own) | at most 2 ns | 1.22 ns | 1.74 ns, fs_hot | yes |
 | tbuf_off_load (own) | at most 50 fF | 2.4 fF | 2.7 fF, ss_hot | yes |
 | tbuf_off_current (own) | at most 10 nA | 0.13 nA | 4.8 nA, fs_hot | yes |
-| decay (core, own) | 4 to 6 us at tt | 5.38 us | | yes |
+| decay (core, own) | 4 to 6 us at tt | 5.54 us | | yes |
+| decay_corners (core, own) | 3 to 8 us | 5.54 us | 4.0 to 7.3 us | yes |
+| fbias_stability (core, own) | at least 60 deg | 73 deg | 70 deg, ff_cold | yes |
 | core_pz_undershoot (core, own) | at most 1% | 0% | | yes |
 | core_gain (core, own) | 20 to 35 mV/fC | | 21.9 mV/fC | yes |
 | replica_stability (core, own) | at least 60 deg | 88.6 deg | | yes |
