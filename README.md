@@ -103,7 +103,7 @@ that need the peaking code calibrate it first.
 | tbuf_off_current (own) | at most 10 nA | 0.13 nA | 4.8 nA, fs_hot | yes |
 | decay (core, own) | 4 to 6 us at tt | 5.54 us | | yes |
 | decay_corners (core, own) | 3 to 8 us | 5.54 us | 4.0 to 7.3 us | yes |
-| fbias_stability (core, own) | at least 60 deg | 73 deg | 70 deg, ff_cold | yes |
+| fbias_stability (core, own) | at least 60 deg | | 68.7 deg, ff_cold (up to 75.5) | yes |
 | core_pz_undershoot (core, own) | at most 1% | 0% | | yes |
 | core_gain (core, own) | 20 to 35 mV/fC | | 21.9 mV/fC | yes |
 | replica_stability (core, own) | at least 60 deg | 88.6 deg | | yes |
