@@ -165,19 +165,6 @@ def edges(time, values, level, rising=True):
     return crossings
 
 
-def first_crossing(sweep, values, level):
-    """Sweep value at which values first rise through level, interpolated."""
-    if len(sweep) != len(values) or len(sweep) < 2:
-        raise MeasureError("sweep and values differ in length")
-    if values[0] >= level:
-        raise MeasureError("already at or above the level at the start of the sweep")
-    for i in range(1, len(sweep)):
-        a, b = values[i - 1] - level, values[i] - level
-        if a < 0 <= b:
-            return sweep[i - 1] + (sweep[i] - sweep[i - 1]) * a / (a - b)
-    raise MeasureError("never rises through the level")
-
-
 def step_time(time, values):
     """Middle of the one large step in a stimulus (such as tp_hi)."""
     low, high = min(values), max(values)
@@ -338,6 +325,31 @@ def hit_errors(edge_times, windows):
             false += len(inside) - 1
     false += len([t for t in edge_times if t not in used])
     return missed, false
+
+
+def firing_threshold(charges, levels, supplies):
+    """Smallest charge whose run fired hit, and the gap to the largest charge that did not.
+
+    Each run is one charge, the highest level of hit after it and the supply; a run fired
+    when hit passed half the supply. A channel that fires with no charge has a threshold of 0.
+    """
+    if not (len(charges) == len(levels) == len(supplies)) or len(charges) < 2:
+        raise MeasureError("charges, hit levels and supplies differ in length or hold one run")
+    fired = [level > supply / 2 for level, supply in zip(levels, supplies)]
+    quiet = [was_fired for charge, was_fired in zip(charges, fired) if charge == 0]
+    if not quiet:
+        raise MeasureError("no run without charge")
+    if any(quiet):
+        return 0.0, 0.0
+    firing = [charge for charge, was_fired in zip(charges, fired) if was_fired]
+    silent = [charge for charge, was_fired in zip(charges, fired) if not was_fired]
+    if not firing:
+        raise MeasureError("no run fired, up to %.4g" % max(charges))
+    threshold = min(firing)
+    above = [charge for charge in silent if charge > threshold]
+    if above:
+        raise MeasureError("fired at %.4g but not at the larger %.4g" % (threshold, min(above)))
+    return threshold, threshold - max(silent)
 
 
 # LOOPS

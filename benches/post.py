@@ -145,17 +145,13 @@ def channel_temp(run):
 
 
 def threshold(run):
-    values = measure.read_values(os.path.join(run, "threshold_values.txt"))
-    _, _, _, charge, _, height = single_hit(run, "gain.txt")
-    gain = height / charge
-    sweep = measure.read_table(os.path.join(run, "sweep.txt"))
-    margin, hit = column(sweep, "margin"), column(sweep, "v(hit)")
-    start = measure.first_crossing(margin, hit, 0.5 * values["vdd"])
-    common = values["margin_common"]
-    emit("gain_mv_fc", gain * 1e3)
-    emit("margin_common_mv", common * 1e3)
-    emit("margin_start_mv", start * 1e3)
-    emit("threshold_fc", (common - start) / gain)
+    table = measure.read_table(os.path.join(run, "threshold_trials.txt"))
+    charge, gap = measure.firing_threshold(
+        column(table, "charge_fc"), column(table, "hit_max_v"), column(table, "vdd_v"))
+    emit("threshold_fc", charge)
+    emit("search_gap_fc", gap)
+    quiet = column(table, "charge_fc").index(0.0)
+    emit("margin_mv", column(table, "margin_v")[quiet] * 1e3)
 
 
 def loop_margin(run, loops):

@@ -1,4 +1,4 @@
-tilpz threshold offset in charge at the common ith
+tilpz threshold as the smallest detector charge that fires hit
 .include ../spice/tilpz.spice
 .param cdet=10p ileak=1n ith=1u qcal=0 qhit=0 thit=3u
 .param b0=0 b1=0 b2=1 b3=1
@@ -8,42 +8,47 @@ vdd vdd 0 {vdd}
 .include lib/select.sp
 
 * HIT
-idet det 0 pulse(0 {0.4u * (1 - pull)} 2u 1n 1n 9n 1)
-
-* REFERENCE RAMP
-* A bench current on the comparator's reference walks it from 150 mV above its nominal level
-* to 150 mV below at 12 mV/us, with the detector quiet. That is slow against the comparator's
-* 20 ns delay. A DC sweep would do the same, but needs gmin stepping at each point near the trip.
-.param pull=0
-ipull xdut.xp.xdisc.thr 0 pwl(0 {-6u * pull} 1u {-6u * pull} 26u {6u * pull})
+* A 10 ns current pulse from the detector at 0.2 us; the search sets its amplitude.
+idet det 0 pulse(0 0 0.2u 1n 1n 9n 1)
 
 .control
 set num_threads=1
 .include lib/calibrate.ctl
 
-* GAIN
-save v(out) i(vsense)
-tran 0.5n 3u 0 2n
-set wr_singlescale
-set wr_vecnames
-wrdata gain.txt v(out) i(vsense)
-destroy all
-
-* REFERENCE AT THE COMMON ith
-reset
-save all
-op
-let margin_common = v(xdut.xp.xdisc.thr) - v(out)
-let vdd = v(vdd)
-print margin_common vdd > threshold_values.txt
-destroy all
-
-* WHERE HITS START
-alterparam pull=1
-reset
-save v(xdut.xp.xdisc.thr) v(out) v(hit)
-tran 5n 26u 0 10n
-let margin = v(xdut.xp.xdisc.thr) - v(out)
-wrdata sweep.txt margin v(hit)
+* SEARCH
+* One run with no charge, then eight halvings of 0 to 4 fC. Only the pulse changes between
+* runs, so each operating point after the first starts from the solution before. A run has
+* fired when hit rises above half the supply within 0.6 us of the pulse. margin_v is the
+* reference less out at the operating point.
+let q_low = 0
+let q_high = 4e-15
+let q_step = 0
+let q_trial = 0
+let q_amp = 0
+let q_hit = 0
+echo "charge_fc hit_max_v vdd_v margin_v" > threshold_trials.txt
+while q_step < 9
+  if q_step > 0
+    let q_trial = (q_low + q_high) / 2
+  end
+  let q_amp = q_trial / 10n
+  alter @idet[pulse] = [ 0 $&q_amp 0.2u 1n 1n 9n 1 ]
+  save v(hit) v(vdd) v(out) v(xdut.xp.xdisc.thr)
+  tran 2n 0.8u 0 5n
+  meas tran q_hit max v(hit) from=0.1u to=0.8u
+  meas tran q_supply avg v(vdd) from=0.1u to=0.8u
+  let q_margin = v(xdut.xp.xdisc.thr)[0] - v(out)[0]
+  let q_fc = q_trial * 1e15
+  echo "$&q_fc $&q_hit $&q_supply $&q_margin" >> threshold_trials.txt
+  if q_step > 0
+    if q_hit > q_supply / 2
+      let q_high = q_trial
+    else
+      let q_low = q_trial
+    end
+  end
+  destroy all
+  let q_step = q_step + 1
+end
 .endc
 .end

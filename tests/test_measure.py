@@ -86,14 +86,6 @@ class Waveforms(unittest.TestCase):
         values = [0.9 if t < 1e-6 else 0.86 if t > 1.002e-6 else 0.9 - 0.04 * (t - 1e-6) / 2e-9 for t in time]
         self.assertAlmostEqual(measure.step_time(time, values), 1.001e-6, delta=0.05e-9)
 
-    def test_first_crossing(self):
-        sweep = [0, 1, 2, 3, 4]
-        self.assertAlmostEqual(measure.first_crossing(sweep, [0, 0, 0.4, 1.8, 1.8], 0.9), 2 + 0.5 / 1.4, places=9)
-        with self.assertRaises(MeasureError):
-            measure.first_crossing(sweep, [1.8, 1.8, 0, 0, 0], 0.9)
-        with self.assertRaises(MeasureError):
-            measure.first_crossing(sweep, [0, 0, 0, 0, 0], 0.9)
-
     def test_mean(self):
         time = grid(10e-6, 10e-9)
         values = [1e-3 if t < 5e-6 else 3e-3 for t in time]
@@ -190,6 +182,59 @@ class Hits(unittest.TestCase):
 
     def test_false_outside(self):
         self.assertEqual(measure.hit_errors([1e-6, 2.1e-6, 5.1e-6, 8.1e-6], self.windows), (0, 1))
+
+
+class FiringThreshold(unittest.TestCase):
+    def search(self, threshold, supply=1.62):
+        """A bisection over 0 to 4 fC against a channel that fires from threshold up."""
+        charges, levels = [0.0], [0.0]
+        low, high = 0.0, 4.0
+        for _ in range(8):
+            charge = (low + high) / 2
+            fired = charge >= threshold
+            charges.append(charge)
+            levels.append(supply if fired else 1e-6)
+            low, high = (low, charge) if fired else (charge, high)
+        return charges, levels, [supply] * len(charges)
+
+    def test_known_threshold(self):
+        charge, gap = measure.firing_threshold(*self.search(1.3))
+        self.assertAlmostEqual(charge, 1.3, delta=4.0 / 256)
+        self.assertGreaterEqual(charge, 1.3)
+        self.assertAlmostEqual(gap, 4.0 / 256, places=9)
+        self.assertAlmostEqual(measure.firing_threshold(*self.search(0.65))[0], 0.65, delta=4.0 / 256)
+
+    def test_order_of_runs_does_not_matter(self):
+        charges, levels, supplies = self.search(2.2)
+        forward = measure.firing_threshold(charges, levels, supplies)
+        backward = measure.firing_threshold(charges[::-1], levels[::-1], supplies[::-1])
+        self.assertEqual(forward, backward)
+
+    def test_half_supply_decides(self):
+        charges, supplies = [0.0, 1.0, 2.0], [1.8] * 3
+        self.assertEqual(measure.firing_threshold(charges, [0.0, 0.85, 0.95], supplies)[0], 2.0)
+        self.assertEqual(measure.firing_threshold(charges, [0.0, 0.95, 0.95], supplies)[0], 1.0)
+
+    def test_fires_without_charge(self):
+        charges, levels, supplies = self.search(1.3)
+        levels[0] = 1.62
+        self.assertEqual(measure.firing_threshold(charges, levels, supplies), (0.0, 0.0))
+
+    def test_never_fires_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.firing_threshold(*self.search(5.0))
+
+    def test_silent_above_a_firing_charge_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.firing_threshold([0.0, 1.0, 2.0], [0.0, 1.62, 0.0], [1.62] * 3)
+
+    def test_no_run_without_charge_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.firing_threshold([1.0, 2.0], [0.0, 1.62], [1.62] * 2)
+
+    def test_short_input_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.firing_threshold([0.0, 1.0], [0.0], [1.62, 1.62])
 
 
 class Loops(unittest.TestCase):

@@ -304,3 +304,33 @@ class InjectionLine(Run):
         self.write_line(1e-3, 1e-3, lo_at=16e-6)
         with self.assertRaises(MeasureError):
             figures(post.injection_line, self.run)
+
+
+class Threshold(Run):
+    def write_trials(self, rows):
+        write_table(os.path.join(self.run, "threshold_trials.txt"),
+                    ["charge_fc", "hit_max_v", "vdd_v", "margin_v"], rows)
+
+    def test_known_threshold_and_margin(self):
+        self.write_trials([(0, 1e-6, 1.62, 0.021), (2, 1.62, 1.62, 0.021), (1, 1e-6, 1.62, 0.021),
+                           (1.5, 1.62, 1.62, 0.021), (1.25, 1.62, 1.62, 0.021)])
+        values = figures(post.threshold, self.run)
+        self.assertAlmostEqual(values["threshold_fc"], 1.25, places=9)
+        self.assertAlmostEqual(values["search_gap_fc"], 0.25, places=9)
+        self.assertAlmostEqual(values["margin_mv"], 21.0, places=6)
+
+    def test_stuck_high_is_zero(self):
+        self.write_trials([(0, 1.62, 1.62, -0.007), (2, 1.62, 1.62, -0.007), (1, 1.62, 1.62, -0.007)])
+        values = figures(post.threshold, self.run)
+        self.assertEqual(values["threshold_fc"], 0.0)
+        self.assertAlmostEqual(values["margin_mv"], -7.0, places=6)
+
+    def test_missing_trials_fail(self):
+        with self.assertRaises(MeasureError):
+            figures(post.threshold, self.run)
+
+    def test_garbled_trials_fail(self):
+        with open(os.path.join(self.run, "threshold_trials.txt"), "w") as handle:
+            handle.write("charge_fc hit_max_v vdd_v margin_v\n0 1e-6 1.62 0.02\n2 fired 1.62 0.02\n")
+        with self.assertRaises(MeasureError):
+            figures(post.threshold, self.run)
