@@ -31,8 +31,7 @@ NETS = [
 
 # HEADROOM
 # |vds| - |vdsat| of each input pair's tail device and of each pair device itself. The
-# comparator runs open loop, so at rest one side of its pair sits in triode by design; its
-# row is the side at the reference (thr), which carries the pair's current at the trip.
+# comparator's row is its pair device at the reference (thr).
 TAILS = [
     ("A1 tail", "m.xdut.xp.xshaper.xm11.msky130_fd_pr__pfet_01v8_lvt"),
     ("A2 tail", "m.xdut.xp.xshaper.xm21.msky130_fd_pr__pfet_01v8_lvt"),
@@ -129,10 +128,9 @@ def main(argv):
         "Voltages are in volts. Each column is one operating point of the whole channel at the",
         "nominal peaking code (8) with ith = 1 uA and the 10 pF detector leaking 1 nA, plus one",
         "20 fC hit for the two rows that name it. Headroom is |vds| - |vdsat| of each input",
-        "pair's tail device and of each pair device. The comparator runs open loop, so at rest one",
-        "side of its pair is in triode by design; its row is the side at the reference. The",
-        "budgets are vgf at least 0.1 V, every headroom row at least 0.1 V, a1out at least",
-        "0.15 V and out at most vdd - 0.2 V at 20 fC.",
+        "pair's tail device and of each pair device. The comparator's row is its pair device at",
+        "the reference. The budgets are vgf at least 0.1 V, every headroom row at least 0.1 V,",
+        "a1out at least 0.15 V and out at most vdd - 0.2 V at 20 fC.",
         "",
     ]
     header = ["Quantity".ljust(width)] + [c.rjust(8) for c in names]
