@@ -126,7 +126,8 @@ baseline_shift: netlists layout
 
 # The datasheet's table and plots, from the last `make signoff` (matplotlib for the plots).
 datasheet:
-	$(PYTHON) tools/datasheet_table.py signoff/tilpz.toml:build/signoff/tilpz signoff/core.toml:build/signoff/core > doc/datasheet_table.rst.new
+	$(PYTHON) tools/datasheet_table.py signoff/tilpz.toml:build/signoff/tilpz signoff/core.toml:build/signoff/core \
+		signoff/schematic.toml:build/signoff/schematic > doc/datasheet_table.rst.new
 	mv doc/datasheet_table.rst.new doc/datasheet_table.rst
 	$(PYTHON) tools/datasheet_plots.py build/signoff/tilpz
 

@@ -29,7 +29,7 @@ INJECTION_TIME = 5e-6
 INJECTION_NOMINAL = 100e-15  # Cinj as drawn, stepped by 40 mV for 4 fC
 ILEAK = 1e-9
 N_COPIES = 3
-HYSTERESIS = 1e-3  # design value of the comparator, not measured here
+HYSTERESIS = 1e-3  # keeps the model's hit from toggling at the threshold; not a fit
 
 GRID = 0.2e-9
 TAIL_FROM = 2e-6  # after the hit; the shaped pulse is below 1 uV from here
@@ -357,7 +357,7 @@ COMMENTS = {
     "tau2": "s, R3 C3 at the code",
     "vref": "V",
     "rth": "Ohm",
-    "hysteresis": "V, design value",
+    "hysteresis": "V, set, not a fit",
     "cinj": "F, from the injection against the detector",
 }
 

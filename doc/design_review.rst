@@ -371,3 +371,8 @@ simplified loop. The findings and what became of each:
      - The ENC gain at fs_hot is smaller than planned, about 645 e.
      - Minor
      - 629 e at fs_hot (noise bench).
+   * - 40
+     - On every block's schematic the charge that fires hit spread by 0.658 fC at 1.62 V.
+     - Serious
+     - Stage 1 takes more of the gain; mirror-loaded comparator.
+     - threshold_spread_schematic; threshold_spread.

@@ -464,3 +464,47 @@ Overload tail with the feedback bias
   rather than a diode, so the hit's 0.4 V on csa_out moves Mf's gate through C1 and the
   isolation string and the gate recovers slowly. This is not mended yet and stays in
   signoff/pending.
+
+Threshold spread on the schematic
+  The threshold bench gave 0.375 fC on the extracted core, but on every block's schematic
+  the same 30 samples at 1.62 V gave 0.511 fC, and the charge that actually fired hit
+  spread by 0.658 fC. The extracted core draws other random numbers at the same seeds, and
+  the bench divided the static margin by out's gain, which leaves out how much more charge
+  the comparator needs. Causes and fixes:
+
+  - out's baseline spread against the reference by 12.2 mV sigma. A1's and A2's offsets
+    (pairs and mirror loads, about 1.1 mV each at the input) reach out through R3/R2 (about
+    7) and 1 + R3/R2. Fix: stage 1 takes more of the gain (Csh 0.19 pF, Cpz/Csh 8) and
+    stage 2 less (R3/R2 4.2), with A1's and A2's compensation retuned, so the spread is
+    7.7 mV.
+  - The comparator fired at about 1.4 times its static margin over out's gain. The signal
+    device of the pair drained into the high-gain node, so near the trip its gate-drain
+    capacitance was multiplied by the first stage's gain behind the 60 kOhm isolation
+    resistor, and the first stage had to slew from a rail. Fix: both pair drains sit on
+    diodes and meet at out1 through mirrors, a clamp holds out1 near its trip at rest, and
+    the isolation resistor is 10 kOhm. The ratio is 1.04 to 1.07 at tt, ss_cold and fs_hot.
+  - The bench now searches for the smallest firing charge in each sample, and the
+    schematic configuration holds the row on every block's schematic: 0.309 fC there and
+    0.224 fC with the extracted core.
+
+  On the way:
+
+  - Moving the gain by 1.75 in both stages raised the gain by 8% and took collection to
+    96.4% at fs_hot. A1's loop crossed over at 25 MHz in place of 45 MHz, because Csh is a
+    smaller share of the capacitance on vg1, and the 0.69 um Rsh string added about 6.6 ns
+    of its own delay. Fix: Rsh at 0.35 um, A1's Miller capacitor 0.15 pF with 26 kOhm, and
+    a factor of 1.6 in stage 1, which also kept overload_recovery at ff_cold under 2 us.
+  - With A1 restored the peaking time per code was still up to 3% short at fs_hot, because
+    A2's loop gain rose with the lower R3/R2. Fix: A2's Miller capacitor 0.41 pF with
+    11 kOhm.
+  - With R2 scaled by 1.65 the supply_step bench found no operating point at ff_cold, not
+    even by the transient fallback. Scaled by 1.66 it converges.
+  - Without the isolation resistor A2's phase margin fell to 56.6 degrees at ff_cold, and a
+    20 mV pulse lifted thr by 1.4 mV through the pair's gate-to-well capacitance while the
+    well sat on the tail. Fix: 10 kOhm and the pair's well on vdd.
+  - The first mirror version had a systematic offset of 1.5 to 4 mV, because the NMOS copy
+    feeding the second stage did not sit at its diode's drain voltage. Fix: the second stage
+    is a half copy of the PMOS and NMOS mirror devices, so it trips where both mirrors see
+    the same drain voltage.
+  - The single output inverter's PMOS at L 0.15 leaked 2.5 uA at ff_hot from out2's rest
+    level. Fix: L 0.35.

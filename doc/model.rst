@@ -69,7 +69,9 @@ calibrated code through $SIGNOFF_HEADER and $SIGNOFF_NETLIST: a 4 fC detector hi
   and the zero is left;
 - Rth and vref from the operating point at 1 uA of ith.
 
-Csh follows as k N Cf / gain1. The comparator's hysteresis is its design value, not a fit.
+Csh follows as k N Cf / gain1. The comparator's hysteresis of 1 mV is not a fit. It keeps the
+model's hit from toggling on a level that sits at the threshold, and the transistors showed
+under 0.3 mV under a slow ramp of the threshold at every locked corner.
 
 tests/test_model_fit.py checks the fit on synthetic CR-RC2 pulses and pole-zero tails of
 known constants, and on a missing or garbled simulation output, which must fail.

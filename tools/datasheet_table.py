@@ -109,6 +109,8 @@ def main(argv):
             source = SOURCES.get(bench, CHANNEL_SOURCE)
             if os.path.basename(config) == "core.toml":
                 source = "extracted core with the schematic bias and shaper (core configuration)"
+            if os.path.basename(config) == "schematic.toml":
+                source = "every block schematic, the core included"
             lines += [f"   * - {row['name']}: {row.get('about', '')}", f"     - {limit_text(row)}"]
             lines += [f"     - {text}" for text in cells(row, measured)]
             lines += [f"     - {source}" if measured else f"     - not measured ({source})"]
