@@ -92,11 +92,11 @@ dctable: netlists
 	$(PYTHON) tools/dctable.py $(CORNERS) sf_cold ff_hot tt_passives_high tt_passives_low > doc/dc_table.rst.new
 	mv doc/dc_table.rst.new doc/dc_table.rst
 
-crossings: netlists
+crossings: netlists layout
 	$(PYTHON) tools/crossings.py > doc/crossings.rst.new
 	mv doc/crossings.rst.new doc/crossings.rst
 
-collection_table: netlists
+collection_table: netlists layout
 	$(PYTHON) tools/collection_table.py > doc/collection.rst.new
 	mv doc/collection.rst.new doc/collection.rst
 
