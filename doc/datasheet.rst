@@ -90,10 +90,11 @@ The last column says what was simulated.
 
 - Channel rows run the whole channel with the core (CSA, feedback and pole-zero network) as
   extracted from its layout and the other blocks as schematics. This holds for enc and
-  power too, which the specification allows on the schematic, and for threshold_spread.
-- threshold_spread_schematic runs the same threshold bench with every block as its
-  schematic, the core included, as the specification states the threshold spread
-  (signoff/schematic.toml).
+  power too, which the specification allows on the schematic.
+- The specification states the threshold spread on the schematic. threshold_spread_schematic
+  gives it there: the threshold bench with every block as its schematic, the core included
+  (signoff/schematic.toml), 0.309 fC. The locked threshold_spread row runs the same bench
+  with the extracted core in place of the core's schematic, 0.221 fC.
 - Core configuration rows run the extracted core with the schematic bias and shaper around
   it.
 - Model rows come from the channel model, fitted at the same corner to transistor runs of
@@ -102,14 +103,15 @@ The last column says what was simulated.
 - logic rows run the RTL in Icarus, and flow rows the routed sequencer (doc/flow.rst).
 
 The values come from the signoff runs of ``.ci/run`` (``make check``) on a clean clone of
-commit 7d12b5a with an empty HOME, on 2026-12-23 with ngspice 45 and sky130A, both ending
-in SIGNOFF PASS. ``make datasheet`` wrote the table and the plots from that run. A second
-``.ci/run`` on commit abef5e8, after a change to the model's code, gave the same values.
+commit b50c0a3 with an empty HOME, on 2026-12-24 with ngspice 45 and sky130A. The core and
+schematic configurations ended in SIGNOFF PASS, and tilpz in SIGNOFF OPEN with only the three
+rows of signoff/pending open (supply_step, overload_recovery and collection_mismatch), so the
+channel is not signed off. ``make datasheet`` wrote the table and the plots from that run.
 
 .. include:: datasheet_table.rst
 
-The stretch row enc_stretch (500 e) is met at ss_cold and ff_cold only and stays open in the
-pending list. baseline_shift is a stretch row with no limit and is printed only.
+The stretch row enc_stretch (500 e) is met at tt, ss_cold and ff_cold and missed at ss_hot
+and fs_hot; it stays open in the pending list. baseline_shift is a stretch row with no limit and is printed only.
 
 Curves
 ------
@@ -152,21 +154,21 @@ and the figures.
 Model
 -----
 
-The model's peak for one 4 fC hit is within 0.93% of the transistors' at tt in the run
-above, and within 1.41% at every corner in the ``signoff sim`` runs of the model bench that
-doc/model.rst lists. Under
-the 1 MHz train of 20 fC hits it gives a baseline shift of 2.4 mV at tt. 40 hits of the same
-train on the transistors gave 2.57 mV against 2.60 mV from the model for the same hits
-(doc/baseline_shift.rst). doc/model.rst gives the equations and the fitted parameters.
+The model's peak for one 4 fC hit is within 0.82% of the transistors' at tt and within
+1.14% at every corner in the run above (doc/model.rst). Under the 1 MHz train of 20 fC hits
+it gives a baseline shift of 1.79 mV at tt. 40 hits of the same train on the
+transistors gave 1.15 mV against 1.67 mV from the model for the same hits
+(doc/baseline_shift.rst, make baseline_shift).
+doc/model.rst gives the equations and the fitted parameters.
 
 Not covered
 -----------
 
 - Only the core is drawn and extracted. The bias, shaper, comparator, injector and test
   buffer are simulated as schematics.
-- The crossings meet every row but tbuf_calibration at tt with passives high and
-  tbuf_off_current at ff_hot, and the DC table misses the plan's vgf headroom at sf_cold
-  (doc/crossings.rst, doc/dc_table.rst). All three stay open in the pending list.
+- The crossings meet every row but tbuf_off_current at ff_hot, and the DC table misses the
+  plan's vgf headroom at sf_cold (doc/crossings.rst, doc/dc_table.rst). Both stay open in the
+  pending list.
 - Noise is from .noise at the operating point. ngspice's devices are silent in transient.
 - Supply rejection, crosstalk between channels and the second gain range for large signals
   were not simulated.

@@ -485,7 +485,7 @@ Threshold spread on the schematic
     the isolation resistor is 10 kOhm. The ratio is 1.04 to 1.07 at tt, ss_cold and fs_hot.
   - The bench now searches for the smallest firing charge in each sample, and the
     schematic configuration holds the row on every block's schematic: 0.309 fC there and
-    0.224 fC with the extracted core.
+    0.221 fC with the extracted core (CI run of 2026-12-24).
 
   On the way:
 
@@ -508,3 +508,7 @@ Threshold spread on the schematic
     the same drain voltage.
   - The single output inverter's PMOS at L 0.15 leaked 2.5 uA at ff_hot from out2's rest
     level. Fix: L 0.35.
+  - Collection under mismatch at ss_hot went from 96.98 to 97.64% to 96.63 to 97.46% in
+    the CI runs before and after. The new device list draws other numbers at the same seeds,
+    and the lowest sample, 5, calibrates to the code below the others. Not mended; the row
+    stays pending.

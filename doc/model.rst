@@ -76,30 +76,31 @@ under 0.3 mV under a slow ramp of the threshold at every locked corner.
 tests/test_model_fit.py checks the fit on synthetic CR-RC2 pulses and pole-zero tails of
 known constants, and on a missing or garbled simulation output, which must fail.
 
-The values below are those that the runs of ``signoff sim signoff/tilpz.toml model --corner
-C`` wrote to model.params, on the extracted core. tests/cases/model_tt.params is the tt file,
-and the sequencer testbench runs on it.
+The values below are those that the model bench wrote to model.params at each corner, on
+the extracted core, in the ``signoff run signoff/tilpz.toml`` of the CI run of 2026-12-24.
+tests/cases/model_tt.params is the tt file of that run, and the sequencer testbench runs on
+it.
 
 =========  ==========  ==========  ==========  ==========  ==========
 Parameter  tt          ss_hot      ss_cold     ff_cold     fs_hot
 =========  ==========  ==========  ==========  ==========  ==========
-code       8           4           5           13          3
-cf         602 fF      673 fF      661 fF      536 fF      778 fF
-tau_csa    8.7 ns      11.9 ns     11.6 ns     6.6 ns      13.2 ns
-tau_f      5.09 us     7.16 us     7.85 us     3.37 us     0.86 us
-mf_vn      164 mV      237 mV      202 mV      109 mV      14 mV
-k          0.9720      0.9702      0.9710      0.9733      0.9868
-tau1       67.6 ns     59.6 ns     59.4 ns     77.2 ns     55.7 ns
-gain2      7.03        6.98        7.01        7.08        7.07
-tau2       92.0 ns     93.3 ns     98.5 ns     96.1 ns     90.3 ns
+code       9           5           6           14          4
+cf         601 fF      673 fF      661 fF      534 fF      670 fF
+tau_csa    8.8 ns      12.0 ns     11.9 ns     6.7 ns      12.9 ns
+tau_f      5.02 us     6.54 us     5.97 us     3.73 us     6.54 us
+mf_vn      90 mV       149 mV      93 mV       55 mV       149 mV
+k          0.9756      0.9769      0.9785      0.9726      0.9792
+tau1       74.1 ns     68.2 ns     71.9 ns     83.7 ns     65.5 ns
+gain2      4.23        4.19        4.19        4.28        4.24
+tau2       94.5 ns     92.3 ns     95.2 ns     101.1 ns    87.9 ns
 rth        25.1 kOhm   28.7 kOhm   27.0 kOhm   21.3 kOhm   29.0 kOhm
-cinj       99.5 fF     113.9 fF    113.9 fF    86.2 fF     113.9 fF
+cinj       99.5 fF     113.9 fF    113.9 fF    86.1 fF     114.0 fF
 =========  ==========  ==========  ==========  ==========  ==========
 
-cf is the charge over the CSA step, so it also holds the CSA's finite loop gain. At fs_hot
-Mf rests at a source-drain voltage of 1.2 mV, where its current is nearly linear in v, so
-the fit finds a short tau_f and a small mf_vn there. Its tail fit is also the poorest (27 uV
-rms against 1 to 3 uV at the other corners).
+cf is the charge over the CSA step, so it also holds the CSA's finite loop gain. tau_f
+stays within 3.7 to 6.5 us because the feedback bias holds Mf's conductance at every
+corner. The fits' residuals in these runs were at most 0.31 mV rms on a1out and 0.67 mV
+rms on out.
 
 Figures
 -------
@@ -114,13 +115,13 @@ burst_flag is the sequencer's flag after a 64-pulse burst on the model with ith 
 ==================  =======  =======  =======  =======  =======  ================
 Figure              tt       ss_hot   ss_cold  ff_cold  fs_hot   Limit
 ==================  =======  =======  =======  =======  =======  ================
-peak_error_pct      0.93     1.24     1.41     0.45     0.38     3 at tt
-baseline_shift_mv   2.40     2.29     2.25     2.57     -0.08    none (stretch)
+peak_error_pct      0.82     0.98     0.81     0.50     1.14     3 at tt
+baseline_shift_mv   1.79     1.62     1.32     2.04     1.36     none (stretch)
 burst_flag          0        0        0        0        0        0 at tt
-pz_ratio            0.972    0.970    0.971    0.973    0.987    0.96 to 1.04
+pz_ratio            0.976    0.977    0.979    0.973    0.979    0.96 to 1.04
 ==================  =======  =======  =======  =======  =======  ================
 
-These come from the same ``signoff sim`` runs as the parameters, on the extracted core.
+These come from the same runs as the parameters, on the extracted core.
 Sign-off judges peak_error_pct and burst_flag at tt only, as the specification asks.
 
 The baseline shift is a model figure. doc/baseline_shift.rst compares it with a shorter

@@ -136,8 +136,9 @@ the way in, the same charge as electrons on the way out). out goes to a rail for
 and may give one hit as it recovers, so the readout ignores hits for 10 us after either edge
 of inj_en, and start is raised no earlier than 10 us after inj_en. In the selftest bench
 inj_en rises at 200 ns and start at 10.3 us. In its run at tt (``signoff sim
-signoff/tilpz.toml selftest --corner tt``, schematic blocks) one hit rose 1.65 us after the
-edge, and out was back within 5 mV of its earlier baseline 6.4 us after it.
+signoff/tilpz.toml selftest --corner tt``, extracted core and schematic blocks, CI run of
+2026-12-24) one hit rose 1.18 us after the edge, and out was back within 5 mV of its earlier
+baseline 1.9 us after it.
 
 Timing
 ------
@@ -171,7 +172,7 @@ Rules
 Verification
 ------------
 
-We check the sequencer in Icarus Verilog with the command bench logic, which compiles the RTL
+The command bench logic checks the sequencer in Icarus Verilog and compiles the RTL
 from source on every run. Its self-checking testbench drives the sequencer with the channel
 model and with driven hit sequences that are not aligned to the clock, and its reset test
 counts unknown output bits after reset with the inputs at 0, 1 and X. tests/rtl lists the
@@ -221,30 +222,33 @@ no figure if done never rises.
    * - Corner
      - flag
      - Hits
-     - Hit delay after inj_sel rises
+     - Hit delay after inj_sel rises, first injection
    * - tt
      - 0
      - 4
-     - 78.9 ns
+     - 46.7 ns
    * - ss_hot
      - 0
      - 4
-     - 99.1 ns
+     - 56.3 ns
    * - ss_cold
      - 0
      - 4
-     - 97.7 ns
+     - 54.3 ns
    * - ff_cold
      - 0
      - 4
-     - 61.1 ns
+     - 55.8 ns
    * - fs_hot
      - 0
      - 4
-     - 98.3 ns
+     - 61.4 ns
 
-These come from ``signoff sim signoff/tilpz.toml selftest --corner C``, about 64 s each. The
-crossings, run once by ``signoff sim tools/crossings.toml selftest``, also gave flag 0:
-sf_cold (98.5 ns), ff_hot (63.6 ns), tt with passives high (95.2 ns) and low (63.4 ns). A
+These come from the selftest bench in the CI run of 2026-12-24. The delay is nearly the same
+for the four injections, except at ff_cold, where it falls to 39.4 ns by the fourth as out
+returns to its baseline after inj_en. The
+crossings, run once by ``signoff sim tools/crossings.toml selftest`` on 2026-12-24, also gave
+flag 0 with 4 hits: sf_cold (53.7 ns), ff_hot (76.9 ns, falling to 45.4 ns by the fourth
+injection), tt with passives high (55.6 ns) and low (38.2 ns). A
 hand run with ith at 20 uA, far above the test charge, gave flag 1 at tt, as a dead
 channel must.

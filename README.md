@@ -58,13 +58,16 @@ inj_sel and hit to the channel); doc/selftest.rst lists them.
 
 A tester calibrates the peaking code through tout with ten high, aiming at 105 ns plus the
 buffer's delay at tt (1.2 ns), and the chip is then run with ten low. The aim sits 5 ns above
-the nominal peaking time, which holds collection at ss_hot above 97% under mismatch.
+the nominal peaking time, which raises collection at ss_hot under mismatch; one sample in ten
+there still calibrates to the code below and collects 96.6% (collection_mismatch, pending).
 
 ## Results
 
-All values come from `signoff run signoff/tilpz.toml` (CI run of 2026-12-23 on a clean clone, ngspice 45,
-sky130A) with the extracted core and the other blocks as schematics, and from `signoff run
-signoff/core.toml` for the core's own rows. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V,
+All values come from `signoff run signoff/tilpz.toml` (CI run of 2026-12-24 on a clean clone, ngspice 45,
+sky130A) with the extracted core and the other blocks as schematics, from `signoff run
+signoff/core.toml` for the core's own rows, and from `signoff run signoff/schematic.toml` for
+threshold_spread_schematic, which runs the threshold bench with every block as its schematic,
+the core included, as the specification states the threshold spread. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V,
 70 C), ss_cold (1.62 V, -20 C), ff_cold (1.98 V, -20 C) and fs_hot (fast NMOS, slow PMOS,
 1.62 V, 70 C), with the resistor and capacitor corners of the kit that go with them. Benches
 that need the peaking code calibrate it first.
@@ -73,45 +76,46 @@ that need the peaking code calibrate it first.
 |---|---|---|---|---|
 | undershoot | at most 1% | 0% | 0.0036%, ff_cold | yes |
 | undershoot_stretch | at most 0.3% | 0% | 0.0036%, ff_cold | yes (stretch) |
-| threshold_spread | at most 0.5 fC sigma | 0.375 fC (30 samples at 1.62 V) | | yes |
-| collection | at least 97% | | 97.15%, fs_hot | yes |
-| peaking | 80 to 120 ns | | 106.7 ns, ff_cold (all within 101.6 to 106.7) | yes |
-| enc | at most 700 e | | 615 e, fs_hot | yes |
-| enc_stretch | at most 500 e | | 615 e, fs_hot | no (stretch; 418 e at best) |
-| power | at most 1.4 mW, tt | 1.328 mW | | yes |
-| function_tt | 22.5 to 27.5 mV/fC, tt | 25.1 mV/fC | | yes |
+| threshold_spread_schematic (own) | at most 0.5 fC sigma | 0.309 fC (30 samples at 1.62 V, every block as its schematic) | | yes |
+| threshold_spread | at most 0.5 fC sigma | 0.221 fC (the same 30 samples with the extracted core) | | yes |
+| collection | at least 97% | | 97.03%, fs_hot | yes |
+| peaking | 80 to 120 ns | | 108.0 ns, ff_cold (all within 103.2 to 108.0) | yes |
+| enc | at most 700 e | | 584 e, fs_hot | yes |
+| enc_stretch | at most 500 e | | 584 e, fs_hot | no (stretch; 396 e at best) |
+| power | at most 1.4 mW, tt | 1.344 mW | | yes |
+| function_tt | 22.5 to 27.5 mV/fC, tt | 24.7 mV/fC | | yes |
 | function | 0 errors | 0 | 0 at every corner | yes |
-| csa_stability | at least 60 deg, 0 and 10 pF | 76.1 deg (0 pF) | 75.8 deg, ss_cold, 0 pF | yes |
-| shaper_stability | at least 60 deg | 75.0 deg | 72.2 deg, ff_cold | yes |
+| csa_stability | at least 60 deg, 0 and 10 pF | 75.1 deg (0 pF) | 74.6 deg, ss_cold, 0 pF | yes |
+| shaper_stability | at least 60 deg | 71.8 deg | 71.0 deg, ss_hot | yes |
 | startup | 0 to 20 us | 1.1 us | 9.9 us, ss_cold | yes |
-| pz_match_at_ith (own) | within 2 mV | -0.07 mV | -0.42 mV, fs_hot | yes |
-| ready (own) | at most 50 us | | 31.7 us (16.1 us at ff_cold) | yes |
+| pz_match_at_ith (own) | within 2 mV | 0.15 mV | 0.30 mV, fs_hot | yes |
+| ready (own) | at most 50 us | | 31.7 us (16.2 us at ff_cold) | yes |
 | fbias_settle (own) | at most 1000 us | | 346 us, ss_cold | yes |
-| ready_slow_ramp (own) | at most 50 us after a 1 ms ramp | | 8.0 us (5.0 at ss_cold) | yes |
-| injection_line (own) | at most 0.05 fC | | 1.9e-8 fC, ss_cold | yes |
-| supply_step (own) | at most 0.25 fC | | 0.41 fC, ss_cold (0.22 to 0.41) | no, pending |
+| ready_slow_ramp (own) | at most 50 us after a 1 ms ramp | | 8.0 us, ss_hot (5.1 at ff_cold) | yes |
+| injection_line (own) | at most 0.05 fC | | 2.4e-8 fC, ss_cold | yes |
+| supply_step (own) | at most 0.25 fC | 0.30 fC | 0.41 fC, ss_cold (0.22 to 0.41) | no, pending |
 | supply_step_hits (own) | 0 hits | 0 | 0 at every corner | yes |
-| overload (own) | at most 1% of a 20 fC peak | | 0.36%, fs_hot | yes |
-| overload_recovery (own) | at most 2 us | 2.07 us | 2.07 us, tt | no, pending |
-| collection_mismatch (own) | at least 97%, 10 samples at ss_hot | | 96.98%, sample 3 | no, pending |
-| calibrated_code (own) | 1 to 14 | | 4 at fs_hot, 14 at ff_cold | yes |
+| overload (own) | at most 1% of a 20 fC peak | | 0.066%, fs_hot | yes |
+| overload_recovery (own) | at most 2 us | 2.01 us | 2.01 us, tt | no, pending |
+| collection_mismatch (own) | at least 97%, 10 samples at ss_hot | | 96.63%, sample 5 | no, pending |
+| calibrated_code (own) | 1 to 14 | 9 | 4 at fs_hot, 14 at ff_cold | yes |
 | tbuf_calibration (own) | within 3 ns | 0 ns | 0 ns at every corner | yes |
-| undershoot_mismatch (own) | at most 1%, every one of 30 samples at tt and at fs_hot | | 0.092%, tt sample 26 | yes |
+| undershoot_mismatch (own) | at most 1%, every one of 30 samples at tt and at fs_hot | | 0.106%, tt sample 26 | yes |
 | threshold_temperature (own) | 0 errors | 0 | 0 at every corner | yes |
-| tbuf_delay (own) | at most 2 ns | 1.22 ns | 1.74 ns, fs_hot | yes |
+| tbuf_delay (own) | at most 2 ns | 1.23 ns | 1.76 ns, fs_hot | yes |
 | tbuf_off_load (own) | at most 50 fF | 2.4 fF | 2.7 fF, ss_hot | yes |
-| tbuf_off_current (own) | at most 10 nA | 0.13 nA | 4.8 nA, fs_hot | yes |
+| tbuf_off_current (own) | at most 10 nA | 0.19 nA | 4.8 nA, fs_hot | yes |
 | decay (core, own) | 4 to 6 us at tt | 5.54 us | | yes |
 | decay_corners (core, own) | 3 to 8 us | 5.54 us | 4.0 to 7.3 us | yes |
-| fbias_stability (core, own) | at least 60 deg | | 68.7 deg, ff_cold (up to 75.5) | yes |
-| core_pz_undershoot (core, own) | at most 1% | 0% | | yes |
-| core_gain (core, own) | 20 to 35 mV/fC | | 21.9 mV/fC | yes |
-| replica_stability (core, own) | at least 60 deg | 88.6 deg | | yes |
+| fbias_stability (core, own) | at least 60 deg | 71.8 deg | 68.7 deg, ff_cold (up to 75.5) | yes |
+| core_pz_undershoot (core, own) | at most 1% | 0% | 0% at every corner | yes |
+| core_gain (core, own) | 20 to 35 mV/fC | 24.6 mV/fC | 21.2 mV/fC, ss_cold | yes |
+| replica_stability (core, own) | at least 60 deg | 88.5 deg | 88.1 deg, ff_cold | yes |
 | selftest | flag 0 | 0 | 0 at every corner | yes |
-| model_agreement | at most 3%, tt | 0.93% | | yes |
-| baseline_shift | none (stretch) | 2.40 mV | 2.57 mV, ff_cold | printed |
+| model_agreement | at most 3%, tt | 0.82% | | yes |
+| baseline_shift | none (stretch) | 1.79 mV | 2.04 mV, ff_cold | printed |
 | selftest_model | flag 0, tt | 0 | | yes |
-| pz_ratio (own) | 0.96 to 1.04 | 0.972 | 0.970, ss_hot | yes |
+| pz_ratio (own) | 0.96 to 1.04 | 0.976 | 0.973, ff_cold | yes |
 | logic_bench | 0 failures | 0 of 20 cases | | yes |
 | logic_reset | 0 unknown outputs | 0 | | yes |
 | flow_route | 0 violations | 0 | | yes |
@@ -125,9 +129,9 @@ RTL in Icarus, and the flow rows from the routed sequencer. doc/datasheet.rst gi
 at every corner.
 
 "Worst" is the corner where the row comes nearest its limit. The crossings (doc/crossings.rst,
-make crossings) meet every row but two, tbuf_calibration at tt with passives high (-5.7 ns) and
-tbuf_off_current at ff_hot (19.8 nA), and the DC table (doc/dc_table.rst) misses the plan's
-vgf budget at sf_cold (0.086 V against 0.1 V); all three are listed in signoff/pending. The channel gain follows the MIM
+make crossings) meet every row but one, tbuf_off_current at ff_hot (19.8 nA), and the DC
+table (doc/dc_table.rst) misses the plan's vgf budget at sf_cold (0.089 V against 0.1 V); both
+are listed in signoff/pending. The channel gain follows the MIM
 corner (21.3 to 29.4 mV/fC), so each bench converts to charge with its own corner's gain. The
 core's rows run on Magic's own extraction of core with the real bias block and the shaper
 around it; every figure above that a row of the specification judges on the extracted core
@@ -137,18 +141,19 @@ around it; every figure above that a row of the specification judges on the extr
 
 | Quantity | Plan | Measured | Run |
 |---|---|---|---|
-| Power at tt | at most 1.4 mW | 1.328 mW | power bench, extracted core |
-| ENC with 10 pF | at most 700 e | 525 e at tt, 658 e at fs_hot | noise bench, extracted core |
+| Power at tt | at most 1.4 mW | 1.344 mW | power bench, extracted core |
+| ENC with 10 pF | at most 700 e | 489 e at tt, 584 e at fs_hot | noise bench, extracted core |
 | CSA settling with 10 pF | at most 0.2 of the shaper's own RC | doc/collection.rst | make collection_table, schematic |
 | Headroom | 0.1 V on every pair and tail | doc/dc_table.rst | make dctable, schematic |
-| Ready after power-up | 50 us | 14 to 47 us | startup bench, extracted core |
+| Ready after power-up | 50 us | 16.2 to 31.7 us | ready row, startup bench, extracted core |
 
-At tt the CSA's input device gives 400 e, almost all of it channel thermal noise (a review of
-the first schematic put its flicker part near 20 e). The rest adds about 340 e in quadrature; the noise bench lists the
-largest: the CSA's PMOS load 143 e, A1's pair 104 and 83 e, the first segment of Rsh 104 e,
-A2's pair 79 and 76 e, and the source resistor of one of A1's mirror loads 69 e. Mf's own
-noise follows its conductance, which the feedback bias holds near 100 nS at every corner, so
-fs_hot no longer carries Mf's leakage (629 e there against 658 e with the diode replica).
+At tt the CSA's input device gives 389 e (379 e from 76 of its fingers and 87 e from 4 that
+the extraction lists apart), almost all of it channel thermal noise (a review of the first
+schematic put its flicker part near 20 e). The rest adds about 296 e in quadrature; the noise
+bench lists the largest: the CSA's PMOS load 132 e, A1's pair 96 and 74 e, the first segment
+of Rsh 78 e, and the source resistors of A1's mirror loads 62 and 60 e. Mf's own noise
+follows its conductance, which the feedback bias holds near 100 nS at every corner, so
+fs_hot carries no extra noise from Mf's leakage.
 
 ## Building and checking
 
