@@ -146,8 +146,10 @@ the model bench of the same run.
 Self-test
 ---------
 
-A four-pulse burst on transistors gives flag 0 at all five corners and at the four
-crossings, and a 64-pulse burst on the model gives flag 0 at every corner. With ith far above
+A four-pulse burst on transistors, with the code held at 8, gives flag 0 at all five corners
+and at the four crossings, and a 64-pulse burst on the model gives flag 0 at every corner. At
+ff_hot with the code calibrated there, a burst started 10 us after inj_en flags a good
+channel. With ith far above
 the test charge the flag stays at 1. doc/selftest.rst gives the rules, the testbench cases
 and the figures.
 

@@ -376,3 +376,9 @@ simplified loop. The findings and what became of each:
      - Serious
      - Stage 1 takes more of the gain; mirror-loaded comparator.
      - threshold_spread_schematic; threshold_spread.
+   * - 41
+     - After 20 us off, boot does not refire and ready fails; at ff_hot with its own code, a
+       burst 10 us after inj_en flags a good channel.
+     - Minor
+     - Documents state both limits.
+     - Not yet: no row holds either.

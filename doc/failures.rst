@@ -512,3 +512,24 @@ Threshold spread on the schematic
     the CI runs before and after. The new device list draws other numbers at the same seeds,
     and the lowest sample, 5, calibrates to the code below the others. Not mended; the row
     stays pending.
+
+Ready after a short supply outage
+  The ready row and the plan's 50 us hold from a discharged chip. In hand runs on
+  transistors with the supply falling over 1 us, held at 0 V for 20 us and returning over
+  10 us, and 20 fC hits every 10 us from 10 us after the return at each corner's calibrated
+  code, the hits 60 us after the return were up to 33% off the steady peak (ss_hot) or had
+  1.4 to 3.9% undershoot, and fs_hot gave no pulse up to 90 us. Cause: the boot timer's
+  capacitor (tcap in bias) keeps about 0.5 V through the drain junction of its charging PMOS
+  while vdd is off, so boot does not fire on the return, and the feedback bias's vgr and the
+  filters settle through their own long time constants. Not mended: README and the ready
+  row's text say that the figure holds from a discharged chip and that after a short outage
+  boot does not fire again.
+
+Self-test wait after inj_en at ff_hot
+  The selftest bench holds the code at 8 at every corner, the crossings included, and gives
+  flag 0. At ff_hot the calibration picks code 13 (doc/crossings.rst). With code 13 and
+  start 10 us after inj_en, the same bench at ff_hot (2026-12-24, extracted core) gave
+  flag 1 with 3 of 4 injections counted: out was still 99 mV below its level before inj_en
+  at the first injection (61 mV with code 8), and that injection's pulse stayed under the
+  1 fC threshold. Not mended: doc/selftest.rst says that the 10 us wait holds at the five
+  locked corners and not at ff_hot with the code calibrated there.

@@ -134,7 +134,9 @@ moves the plate from vss onto tp_hi, and ends by lowering it again.
 Each of these edges moves Cinj tp_hi into the input (50 fC of holes for tp_hi at 0.5 V on
 the way in, the same charge as electrons on the way out). out goes to a rail for about 2 us
 and may give one hit as it recovers, so the readout ignores hits for 10 us after either edge
-of inj_en, and start is raised no earlier than 10 us after inj_en. In the selftest bench
+of inj_en, and start is raised no earlier than 10 us after inj_en. This holds at the five
+locked corners. At ff_hot, with the code calibrated there, a burst started 10 us after inj_en
+flags a good channel, because out has not returned to its baseline. In the selftest bench
 inj_en rises at 200 ns and start at 10.3 us. In its run at tt (``signoff sim
 signoff/tilpz.toml selftest --corner tt``, extracted core and schematic blocks, CI run of
 2026-12-24) one hit rose 1.18 us after the edge, and out was back within 5 mV of its earlier
@@ -212,9 +214,9 @@ The selftest bench (benches/selftest.sp) runs the four-pulse burst on the extrac
 the schematics of the other blocks. The sequencer runs in ngspice's d_cosim with Icarus
 (simulation "ivlng", build/rtl/selftest_cosim.vvp from ``make rtl``), and each of its
 outputs passes a sky130_fd_sc_hd__buf_2 on vdd, so that inj_sel has the edges of a real
-driver. inj_en rises at 200 ns and start at 10.3 us. tp_lo is 0.46 V for 4 fC, ith is 1 uA (about 1 fC) and the code is 8, the code
-calibrated at tt, at every corner. flag is read 25 ns after done rises, and the bench gives
-no figure if done never rises.
+driver. inj_en rises at 200 ns and start at 10.3 us. tp_lo is 0.46 V for 4 fC, ith is 1 uA
+(about 1 fC) and the code is 8 at every corner, the crossings included. flag is read 25 ns
+after done rises, and the bench gives no figure if done never rises.
 
 .. list-table::
    :header-rows: 1
@@ -249,6 +251,12 @@ for the four injections, except at ff_cold, where it falls to 39.4 ns by the fou
 returns to its baseline after inj_en. The
 crossings, run once by ``signoff sim tools/crossings.toml selftest`` on 2026-12-24, also gave
 flag 0 with 4 hits: sf_cold (53.7 ns), ff_hot (76.9 ns, falling to 45.4 ns by the fourth
-injection), tt with passives high (55.6 ns) and low (38.2 ns). A
+injection), tt with passives high (55.6 ns) and low (38.2 ns). These runs held the code at
+8. At ff_hot with its own calibrated code the burst started 10 us after inj_en fails: with
+code 13, the code that the calibration picks there (doc/crossings.rst), the same bench at
+ff_hot (``signoff sim`` on a copy of the deck with the code changed, 2026-12-24, extracted
+core) gave flag 1 with 3 of 4 injections counted. At the first injection out sat 99 mV below
+its level before inj_en (61 mV with code 8), and that injection's 92 mV pulse stayed under
+the 1 fC threshold. A
 hand run with ith at 20 uA, far above the test charge, gave flag 1 at tt, as a dead
 channel must.

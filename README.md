@@ -145,7 +145,7 @@ around it; every figure above that a row of the specification judges on the extr
 | ENC with 10 pF | at most 700 e | 489 e at tt, 584 e at fs_hot | noise bench, extracted core |
 | CSA settling with 10 pF | at most 0.2 of the shaper's own RC | doc/collection.rst | make collection_table, schematic |
 | Headroom | 0.1 V on every pair and tail | doc/dc_table.rst | make dctable, schematic |
-| Ready after power-up | 50 us | 16.2 to 31.7 us | ready row, startup bench, extracted core |
+| Ready after power-up | 50 us | 16.2 to 31.7 us from a discharged chip. After a short supply outage (20 us at 0 V) boot does not fire again, and the channel fails the ready row. | ready row, startup bench, extracted core |
 
 At tt the CSA's input device gives 389 e (379 e from 76 of its fingers and 87 e from 4 that
 the extraction lists apart), almost all of it channel thermal noise (a review of the first
