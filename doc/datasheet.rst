@@ -111,7 +111,8 @@ channel is not signed off. ``make datasheet`` wrote the table and the plots from
 .. include:: datasheet_table.rst
 
 The stretch row enc_stretch (500 e) is met at tt, ss_cold and ff_cold and missed at ss_hot
-and fs_hot; it stays open in the pending list. baseline_shift is a stretch row with no limit and is printed only.
+and fs_hot; it stays open in the pending list. baseline_shift is a stretch row with no limit
+and is printed only.
 
 Curves
 ------
@@ -147,21 +148,19 @@ Self-test
 ---------
 
 A four-pulse burst on transistors, with the code held at 8, gives flag 0 at all five corners
-and at the four crossings, and a 64-pulse burst on the model gives flag 0 at every corner. At
-ff_hot with the code calibrated there, a burst started 10 us after inj_en flags a good
-channel. With ith far above
-the test charge the flag stays at 1. doc/selftest.rst gives the rules, the testbench cases
-and the figures.
+and at the four crossings, and a 64-pulse burst on the model gives flag 0 at every corner.
+With ith far above the test charge the flag stays at 1. doc/selftest.rst gives the rules,
+the testbench cases and the figures, and the one case that fails: at ff_hot with the code
+calibrated there, a burst started 10 us after inj_en.
 
 Model
 -----
 
 The model's peak for one 4 fC hit is within 0.82% of the transistors' at tt and within
 1.14% at every corner in the run above (doc/model.rst). Under the 1 MHz train of 20 fC hits
-it gives a baseline shift of 1.79 mV at tt. 40 hits of the same train on the
-transistors gave 1.15 mV against 1.67 mV from the model for the same hits
-(doc/baseline_shift.rst, make baseline_shift).
-doc/model.rst gives the equations and the fitted parameters.
+it gives a baseline shift of 1.79 mV at tt. 40 hits of the same train on the transistors
+gave 1.15 mV against 1.67 mV from the model for the same hits (doc/baseline_shift.rst, make
+baseline_shift). doc/model.rst gives the equations and the fitted parameters.
 
 Not covered
 -----------

@@ -533,3 +533,9 @@ Self-test wait after inj_en at ff_hot
   at the first injection (61 mV with code 8), and that injection's pulse stayed under the
   1 fC threshold. Not mended: doc/selftest.rst says that the 10 us wait holds at the five
   locked corners and not at ff_hot with the code calibrated there.
+
+Recorded runs without the extracted core
+  On a fresh checkout ``make collection_table`` stopped at tt: signoff found no
+  build/extracted/core_merged.spice. Cause: collection_table and crossings run
+  configurations whose core is the extracted one, but the Makefile built only the
+  schematic netlists before them. Fix: both targets depend on layout as well.

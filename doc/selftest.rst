@@ -248,15 +248,10 @@ after done rises, and the bench gives no figure if done never rises.
 
 These come from the selftest bench in the CI run of 2026-12-24. The delay is nearly the same
 for the four injections, except at ff_cold, where it falls to 39.4 ns by the fourth as out
-returns to its baseline after inj_en. The
-crossings, run once by ``signoff sim tools/crossings.toml selftest`` on 2026-12-24, also gave
-flag 0 with 4 hits: sf_cold (53.7 ns), ff_hot (76.9 ns, falling to 45.4 ns by the fourth
-injection), tt with passives high (55.6 ns) and low (38.2 ns). These runs held the code at
-8. At ff_hot with its own calibrated code the burst started 10 us after inj_en fails: with
-code 13, the code that the calibration picks there (doc/crossings.rst), the same bench at
-ff_hot (``signoff sim`` on a copy of the deck with the code changed, 2026-12-24, extracted
-core) gave flag 1 with 3 of 4 injections counted. At the first injection out sat 99 mV below
-its level before inj_en (61 mV with code 8), and that injection's 92 mV pulse stayed under
-the 1 fC threshold. A
-hand run with ith at 20 uA, far above the test charge, gave flag 1 at tt, as a dead
-channel must.
+returns to its baseline after inj_en. The crossings, run once by ``signoff sim
+tools/crossings.toml selftest`` on 2026-12-24, also gave flag 0 with 4 hits: sf_cold
+(53.7 ns), ff_hot (76.9 ns, falling to 45.4 ns by the fourth injection), tt with passives
+high (55.6 ns) and low (38.2 ns). These runs held the code at 8. At ff_hot with its own
+calibrated code the burst started 10 us after inj_en fails (doc/failures.rst, Self-test wait
+after inj_en at ff_hot). A hand run with ith at 20 uA, far above the test charge, gave flag 1
+at tt, as a dead channel must.
